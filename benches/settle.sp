@@ -1,0 +1,71 @@
+sylhold settle: full-scale steps of both signs, then long holds
+*-----------------------------------------------------------------
+* settle.sp  settling time to 1 mV after a full-scale step
+*-----------------------------------------------------------------
+.include cells/core.spice
+.include cells/sylhold.spice
+.include benches/nextstage.spice
+
+*-- supply and reference -------------------------------------------
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+vnext   vnext 0     {vdd}
+ibias   vdd   iref  10u
+
+*-- clock: four periods, then two holds of 150 ns ------------------
+.param edge = 0.1n
+vclk    clks  0     pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n {vdd}
++                         200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd} 300.1n 0
++                         350n 0 350.1n {vdd} 400n {vdd} 400.1n 0 450n 0 450.1n {vdd}
++                         600n {vdd} 600.1n 0 650n 0 650.1n {vdd})
+rclk    clks  clk   50
+
+*-- full-scale input, alternating in sign each period --------------
+.param vcm = {vdd/2}
+vdiff   diff  0     pwl(0 0.5 100n 0.5 100.1n -0.5 200n -0.5 200.1n 0.5 300n 0.5 300.1n -0.5
++                         400n -0.5 400.1n 0.5 600n 0.5 600.1n -0.5)
+einp    srcp  0     vol='vcm + v(diff)/2'
+einn    srcn  0     vol='vcm - v(diff)/2'
+rinp    srcp  inp   200
+rinn    srcn  inn   200
+
+*-- device under test and next stage -------------------------------
+xdut    inp inn outp outn clk iref vdd vss  sylhold
+xnext   outp outn clk vnext vss  nextstage
+
+.include benches/nominal.ic
+
+.control
+tran 0.1n 800n 0 0.05n
+let vout = v(outp) - v(outn)
+let t = time
+
+* Final values from the long holds, one for each sign
+meas tran final_pos find vout at=595n
+meas tran final_neg find vout at=795n
+
+* Last exit from the 1 mV band in the measured holds
+let band = 1e-3
+let out_pos = (abs(vout - final_pos) gt band) * (t ge 250n) * (t le 300n)
+let out_neg = (abs(vout - final_neg) gt band) * (t ge 350n) * (t le 400n)
+let settle_pos = (vecmax(out_pos * t) - 250.05n) * 1e9
+let settle_neg = (vecmax(out_neg * t) - 350.05n) * 1e9
+let settle_ns = settle_pos
+if settle_neg > settle_pos
+  let settle_ns = settle_neg
+end
+echo "settle rising hold $&settle_pos ns, falling hold $&settle_neg ns"
+
+* An output stuck near zero or clipped settles early to a wrong value,
+* so the two finals must span the full-scale input.
+let span_err = abs(final_pos - final_neg - 1.0)
+echo "final values $&final_pos V and $&final_neg V, span error $&span_err V"
+if span_err > 3e-3
+  echo "finals do not span 1.0 V within 3 mV, the held output is wrong"
+  let settle_ns = 50
+end
+let settle_ok = settle_ns le 40
+echo "settle_ns = $&settle_ns"
+echo "settle_ok = $&settle_ok"
+.endc
+.end

@@ -1,0 +1,66 @@
+*-----------------------------------------------------------------
+* bias.spice  cascoded mirrors, replicas and vocm divider
+*-----------------------------------------------------------------
+* The 10 uA reference flows from the chip's generator into iref.
+
+.subckt bias iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss
+
+*-- reference input ------------------------------------------------
+xmref   iref   iref   vss    vss  sg13_lv_nmos  w=2u    l=1u
+xmsink  vbpc   iref   vss    vss  sg13_lv_nmos  w=2u    l=1u
+
+*-- pmos cascode bias ----------------------------------------------
+* Self-biased low-voltage cascode: the rppd drop sets the drain
+* margin of every vbp device.
+xmp0    pa     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
+xmp0c   vbp    vbpc   pa     vdd  sg13_lv_pmos  w=6u    l=0.5u
+xrp     vbp    vbpc   vss         rppd          w=0.5u  l=45u
+
+*-- nmos cascode bias ----------------------------------------------
+xmp1    pb     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
+xmp1c   vbnc   vbpc   pb     vdd  sg13_lv_pmos  w=6u    l=0.5u
+xrn     vbnc   vbn    vss         rppd          w=0.5u  l=30u
+xmn0c   vbn    vbnc   na     vss  sg13_lv_nmos  w=2u    l=0.5u
+xmn0    na     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
+
+*-- second-stage nmos replica --------------------------------------
+* The narrow stack carries about 1/28 of the second-stage current at
+* equal gate voltage. Its width was set in simulation, because a
+* narrow device is weaker per micron than the 3.8 um fingers.
+xmp2    pc     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
+xmp2c   vref1  vbpc   pc     vdd  sg13_lv_pmos  w=6u    l=0.5u
+xmr1    vref1  vref1  nr1    vss  sg13_lv_nmos  w=0.8u  l=0.25u
+xmr1b   nr1    vref1  vss    vss  sg13_lv_nmos  w=0.8u  l=0.25u
+
+*-- second-stage pmos replica --------------------------------------
+xmr2    vbcm2  vbcm2  nr2    vdd  sg13_lv_pmos  w=2.56u l=0.25u
+xmr2b   nr2    vbcm2  vdd    vdd  sg13_lv_pmos  w=2.56u l=0.25u
+xmn1c   vbcm2  vbnc   nb     vss  sg13_lv_nmos  w=2u    l=0.5u
+xmn1    nb     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
+
+*-- input common mode ----------------------------------------------
+* Follower replica at the follower's current density, stacked on a
+* wide long device that puts its source where the FVF nodes sit.
+xmp3    pd     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
+xmp3c   vcmi   vbpc   pd     vdd  sg13_lv_pmos  w=6u    l=0.5u
+xmfr    vcmi   vcmi   xr     vss  sg13_lv_nmos  w=8u    l=1u
+xmxr    xr     xr     vss    vss  sg13_lv_nmos  w=3u    l=1u
+xccmi   vcmi   vss                cap_cmim      w=20u   l=20u
+
+*-- shunt clamp level ----------------------------------------------
+* vclamp sits one pmos gate drop below the shunt replica gate plus
+* the rppd step, so the ota clamp starts near that gate level.
+xmp4    pe     vbp    vdd    vdd  sg13_lv_pmos  w=9u    l=1u
+xmp4c   ctop   vbpc   pe     vdd  sg13_lv_pmos  w=9u    l=0.5u
+xrcl    ctop   ysr    vss         rppd          w=0.5u  l=30u
+xmsr    ysr    ysr    vss    vss  sg13_lv_nmos  w=0.27u l=1u
+xmls    vclamp vclamp ctop   vdd  sg13_lv_pmos  w=2u    l=0.5u
+xmn2c   vclamp vbnc   nc     vss  sg13_lv_nmos  w=1u    l=0.5u
+xmn2    nc     vbn    vss    vss  sg13_lv_nmos  w=1u    l=1u
+
+*-- output common mode ---------------------------------------------
+xrtop   vdd    vocm   vss         rppd          w=0.5u  l=240u
+xrbot   vocm   vss    vss         rppd          w=0.5u  l=240u
+xcocm   vocm   vss                cap_cmim      w=30u   l=30u
+
+.ends bias

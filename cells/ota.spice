@@ -1,0 +1,74 @@
+*-----------------------------------------------------------------
+* ota.spice  FVF class-AB two-stage OTA
+*-----------------------------------------------------------------
+* vbn and vbnc are not used by the present stage and are kept on the
+* port list for the drawn core.
+
+.subckt ota inp inn outp outn o1p o1n cm1 cm2 p1 p1b vbn vbnc vbp vbpc vclamp vcmi vdd vss
+
+*-- fvf cell a: follows inp, holds the source of the inn device ----
+xmba    ya     vbp    vdd    vdd  sg13_lv_pmos  w=15u   l=1u    ng=2
+xmfa    ya     inp    xa     vss  sg13_lv_nmos  w=20u   l=1u    ng=2
+xmsa    xa     ya     vss    vss  sg13_lv_nmos  w=2u    l=1u
+xmca    vss    vclamp ya     vdd  sg13_lv_pmos  w=5u    l=0.5u
+
+*-- fvf cell b: follows inn, holds the source of the inp device ----
+xmbb    yb     vbp    vdd    vdd  sg13_lv_pmos  w=15u   l=1u    ng=2
+xmfb    yb     inn    xb     vss  sg13_lv_nmos  w=20u   l=1u    ng=2
+xmsb    xb     yb     vss    vss  sg13_lv_nmos  w=2u    l=1u
+xmcb    vss    vclamp yb     vdd  sg13_lv_pmos  w=5u    l=0.5u
+
+*-- input pair -----------------------------------------------------
+* Each side is two stacked 1 um devices on one gate. The stack has
+* about twice the output resistance of a single 2 um device, whose
+* halo implants leave it no better than a 1 um one.
+xm1     o1p    inp    mp     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
+xm1b    mp     inp    xb     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
+xm2     o1n    inn    mn     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
+xm2b    mn     inn    xa     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
+
+*-- shunt taps and their pmos diodes -------------------------------
+* Tap a carries a fixed fraction of shunt a (bias plus the inn device)
+* and loads o1p, so the load on o1p falls as the inp device current
+* rises. The vcmi cascode holds each tap drain near the shunt drain
+* level, so the tap ratio holds over corners.
+xmta    ta     ya     vss    vss  sg13_lv_nmos  w=0.6u  l=1u
+xmtac   gda    vcmi   ta     vss  sg13_lv_nmos  w=16u   l=1u    ng=2
+xmdac   gda    vbpc   zda    vdd  sg13_lv_pmos  w=12u   l=0.25u ng=2
+xmda    zda    gda    vdd    vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=2
+xmtb    tb     yb     vss    vss  sg13_lv_nmos  w=0.6u  l=1u
+xmtbc   gdb    vcmi   tb     vss  sg13_lv_nmos  w=16u   l=1u    ng=2
+xmdbc   gdb    vbpc   zdb    vdd  sg13_lv_pmos  w=12u   l=0.25u ng=2
+xmdb    zdb    gdb    vdd    vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=2
+
+*-- cascoded loads with trim part ----------------------------------
+xmlp    zp     gda    vdd    vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=2
+xmtp    zp     cm1    vdd    vdd  sg13_lv_pmos  w=7u    l=0.5u
+xmlpc   o1p    vbpc   zp     vdd  sg13_lv_pmos  w=16u   l=0.25u ng=2
+xmln    zn     gdb    vdd    vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=2
+xmtn    zn     cm1    vdd    vdd  sg13_lv_pmos  w=7u    l=0.5u
+xmlnc   o1n    vbpc   zn     vdd  sg13_lv_pmos  w=16u   l=0.25u ng=2
+
+*-- first-stage equalizer, on in track -----------------------------
+* Long channel because near 0.6 V only the pmos conducts at slow_cold.
+xmeqn   o1p    p1     o1n    vss  sg13_lv_nmos  w=20u   l=1u    ng=2
+xmeqp   o1p    p1b    o1n    vdd  sg13_lv_pmos  w=40u   l=1u    ng=4
+
+*-- second stage ---------------------------------------------------
+* Stacked pairs for output resistance, as in the input pair.
+xmn2p   outp   o1p    np2    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
+xmn2pb  np2    o1p    vss    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
+xmp2p   outp   cm2    pp2    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
+xmp2pb  pp2    cm2    vdd    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
+xmn2n   outn   o1n    nn2    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
+xmn2nb  nn2    o1n    vss    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
+xmp2n   outn   cm2    pn2    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
+xmp2nb  pn2    cm2    vdd    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
+
+*-- miller compensation --------------------------------------------
+xrzp    o1p    rcp    vss         rppd          w=2u    l=10u
+xccp    rcp    outp               cap_cmim      w=40u   l=40u
+xrzn    o1n    rcn    vss         rppd          w=2u    l=10u
+xccn    rcn    outn               cap_cmim      w=40u   l=40u
+
+.ends ota

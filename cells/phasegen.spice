@@ -1,0 +1,78 @@
+*-----------------------------------------------------------------
+* phasegen.spice  non-overlapping track and hold phase generator
+*-----------------------------------------------------------------
+
+*-----------------------------------------------------------------
+* Gates
+*-----------------------------------------------------------------
+
+.subckt phasegen_inv in out vdd vss wn=1u wp=2u l=0.13u nf=1
+xn      out  in  vss  vss  sg13_lv_nmos  w={wn}  l={l}  ng={nf}
+xp      out  in  vdd  vdd  sg13_lv_pmos  w={wp}  l={l}  ng={nf}
+.ends phasegen_inv
+
+* input b is nearest the output, so it should be the later one
+.subckt phasegen_nor a b out vdd vss wn=1u wp=4u
+xna     out  a    vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
+xnb     out  b    vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
+xpa     mid  a    vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
+xpb     out  b    mid  vdd  sg13_lv_pmos  w={wp}  l=0.13u
+.ends phasegen_nor
+
+* rppd and cap_cmim set most of this delay, so it spreads far less
+* over the corners than a gate delay does
+.subckt phasegen_delay in out vdd vss rl=1u wi=1u wn=2u wp=4u
+xin     slow  in    vss  vss  sg13_lv_nmos  w={wi}    l=0.13u
+xip     slow  in    vdd  vdd  sg13_lv_pmos  w={2*wi}  l=0.13u
+xr      slow  rc    vss  rppd  w=0.5u  l={rl}
+xc      rc    vss   cap_cmim  w=7u  l=7u
+xon     out   rc    vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
+xop     out   rc    vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
+.ends phasegen_delay
+
+*-----------------------------------------------------------------
+* Phase generator
+*-----------------------------------------------------------------
+
+* Track is clk low (p1), hold is clk high (p2). Each side of the
+* latch is released only by the last line of the other side to turn
+* off, p1 and p2b, taken after their own drivers so that the gaps
+* hold with the real switch load.
+.subckt phasegen clk p1 p1b p1e p1eb p2 p2b vdd vss
+
+* clock input
+xclkb   clk    clkb   vdd vss  phasegen_inv  wn=1u    wp=2u
+
+* latch
+xnora   clk    hold   track   vdd vss  phasegen_nor  wn=4u  wp=16u
+xnorb   clkb   p1late hold0   vdd vss  phasegen_nor  wn=2u  wp=8u
+
+* early phase, sampling instant
+xie     track  p1eb   vdd vss  phasegen_inv  wn=6u    wp=12u   nf=2
+xiee    p1eb   p1e    vdd vss  phasegen_inv  wn=2u    wp=4u
+
+* track delay ahead of p1 and p1b
+xd1     p1e    d1     vdd vss  phasegen_inv  wn=1u    wp=2u    l=0.18u
+xd2     d1     d2     vdd vss  phasegen_inv  wn=4u    wp=8u    nf=2
+xi3     d2     x3     vdd vss  phasegen_inv  wn=6u    wp=12u   nf=2
+
+* track drivers
+xdrv1b  d2     p1b    vdd vss  phasegen_inv  wn=20u   wp=40u   nf=5
+xdrv1   x3     p1     vdd vss  phasegen_inv  wn=24u   wp=48u   nf=6
+
+* p1 to p2 gap
+xg1     p1     p1late vdd vss  phasegen_delay  rl=0.5u  wi=4u  wn=2u  wp=4u
+
+* hold chain
+xj1     hold0  y1     vdd vss  phasegen_inv  wn=3u    wp=6u
+xj2     y1     y2     vdd vss  phasegen_inv  wn=2.5u  wp=5u
+
+* hold drivers
+xdrv2   y1     p2     vdd vss  phasegen_inv  wn=12u   wp=24u   nf=3
+xdrv2b  y2     p2b    vdd vss  phasegen_inv  wn=10u   wp=20u   nf=3
+
+* p2b back to the track side
+xk      p2b    k      vdd vss  phasegen_inv  wn=2u    wp=4u
+xg2     k      hold   vdd vss  phasegen_delay  rl=0.5u  wi=4u  wn=2u  wp=4u
+
+.ends phasegen

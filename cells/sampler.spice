@@ -1,0 +1,62 @@
+*-----------------------------------------------------------------
+* sampler.spice  bottom-plate sampling gates and flip-around Cs
+*-----------------------------------------------------------------
+
+*-----------------------------------------------------------------
+* Switch cells
+*-----------------------------------------------------------------
+
+* Every finger is 5 um wide. The kit's PMOS model loses most of its
+* drive on single fingers wider than about 15 um, so wide gates are
+* always drawn as many fingers.
+
+* input gate, also the next stage's gate in the testbenches
+.subckt sampler_input_gate a b on onb vdd vss
+* L = 0.4 um is the least resistance per gate area at mid-rail
+xn      a  on   b  vss  sg13_lv_nmos  w=120u  l=0.4u  ng=24
+xp      a  onb  b  vdd  sg13_lv_pmos  w=120u  l=0.3u  ng=24
+.ends sampler_input_gate
+
+* flip gate
+.subckt sampler_flip_gate a b on onb vdd vss
+xn      a  on   b  vss  sg13_lv_nmos  w=40u   l=0.4u  ng=8
+xp      a  onb  b  vdd  sg13_lv_pmos  w=40u   l=0.3u  ng=8
+.ends sampler_flip_gate
+
+* output short
+.subckt sampler_short_gate a b on onb vdd vss
+xn      a  on   b  vss  sg13_lv_nmos  w=20u   l=0.5u  ng=4
+xp      a  onb  b  vdd  sg13_lv_pmos  w=20u   l=0.3u  ng=4
+.ends sampler_short_gate
+
+* top-plate gate to vcmi
+.subckt sampler_top_gate a b onb vdd
+xp      a  onb  b  vdd  sg13_lv_pmos  w=40u   l=0.13u ng=8
+.ends sampler_top_gate
+
+*-----------------------------------------------------------------
+* Sampler
+*-----------------------------------------------------------------
+
+* The capacitor sampled from inp has its top plate on sumn and flips
+* to outp, so the held outp - outn equals the sampled inp - inn. The
+* OTA's non-inverting input goes on sump and its inverting input on
+* sumn, which closes each capacitor's loop with negative feedback.
+.subckt sampler inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss
+
+* positive input
+xgip    inp   botp  p1    p1b   vdd  vss  sampler_input_gate
+xcsp    sumn  botp  cap_cmim  w=32.6u  l=32.6u
+xtopp   sumn  vcmi  p1eb  vdd   sampler_top_gate
+xflipp  botp  outp  p2    p2b   vdd  vss  sampler_flip_gate
+
+* negative input
+xgin    inn   botn  p1    p1b   vdd  vss  sampler_input_gate
+xcsn    sump  botn  cap_cmim  w=32.6u  l=32.6u
+xtopn   sump  vcmi  p1eb  vdd   sampler_top_gate
+xflipn  botn  outn  p2    p2b   vdd  vss  sampler_flip_gate
+
+* output reset in track
+xshort  outp  outn  p1    p1b   vdd  vss  sampler_short_gate
+
+.ends sampler
