@@ -13,7 +13,6 @@ vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
 
 *-- clock: four periods, then two holds of 150 ns ------------------
-.param edge = 0.1n
 vclk    clks  0     pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n {vdd}
 +                         200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd} 300.1n 0
 +                         350n 0 350.1n {vdd} 400n {vdd} 400.1n 0 450n 0 450.1n {vdd}
@@ -21,7 +20,9 @@ vclk    clks  0     pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n 
 rclk    clks  clk   50
 
 *-- full-scale input, alternating in sign each period --------------
-.param vcm = {vdd/2}
+* cm_offset moves the input common mode for the crossing runs
+.param cm_offset = 0
+.param vcm = {vdd/2 + cm_offset}
 vdiff   diff  0     pwl(0 0.5 100n 0.5 100.1n -0.5 200n -0.5 200.1n 0.5 300n 0.5 300.1n -0.5
 +                         400n -0.5 400.1n 0.5 600n 0.5 600.1n -0.5)
 einp    srcp  0     vol='vcm + v(diff)/2'

@@ -24,23 +24,27 @@ xmn0c   vbn    vbnc   na     vss  sg13_lv_nmos  w=2u    l=0.5u
 xmn0    na     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 
 *-- second-stage nmos replica --------------------------------------
-* The narrow stack carries about 1/28 of the second-stage current at
-* equal gate voltage. Its width was set in simulation, because a
-* narrow device is weaker per micron than the 3.8 um fingers.
+* The second-stage NMOS scaled by width to 1/24. The width was set
+* in simulation, because a narrow device is weaker per micron than
+* the 5.7 um fingers it stands for.
 xmp2    pc     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
 xmp2c   vref1  vbpc   pc     vdd  sg13_lv_pmos  w=6u    l=0.5u
-xmr1    vref1  vref1  nr1    vss  sg13_lv_nmos  w=0.8u  l=0.25u
-xmr1b   nr1    vref1  vss    vss  sg13_lv_nmos  w=0.8u  l=0.25u
+xmr1    vref1  vref1  nr1    vss  sg13_lv_nmos  w=1.2u  l=0.25u
+xmr1m   nr1    vref1  nr1b   vss  sg13_lv_nmos  w=1.2u  l=0.25u
+xmr1b   nr1b   vref1  vss    vss  sg13_lv_nmos  w=1.2u  l=0.25u
 
 *-- second-stage pmos replica --------------------------------------
-xmr2    vbcm2  vbcm2  nr2    vdd  sg13_lv_pmos  w=2.56u l=0.25u
-xmr2b   nr2    vbcm2  vdd    vdd  sg13_lv_pmos  w=2.56u l=0.25u
+xmr2    vbcm2  vbcm2  nr2    vdd  sg13_lv_pmos  w=3.84u l=0.25u
+xmr2m   nr2    vbcm2  nr2b   vdd  sg13_lv_pmos  w=3.84u l=0.25u
+xmr2b   nr2b   vbcm2  vdd    vdd  sg13_lv_pmos  w=3.84u l=0.25u
 xmn1c   vbcm2  vbnc   nb     vss  sg13_lv_nmos  w=2u    l=0.5u
 xmn1    nb     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 
 *-- input common mode ----------------------------------------------
 * Follower replica at the follower's current density, stacked on a
-* wide long device that puts its source where the FVF nodes sit.
+* diode that puts its source where the FVF nodes should sit, near
+* the middle of their window. The top-plate switches load this node,
+* so it carries its own bypass.
 xmp3    pd     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
 xmp3c   vcmi   vbpc   pd     vdd  sg13_lv_pmos  w=6u    l=0.5u
 xmfr    vcmi   vcmi   xr     vss  sg13_lv_nmos  w=8u    l=1u
@@ -52,7 +56,7 @@ xccmi   vcmi   vss                cap_cmim      w=20u   l=20u
 * the rppd step, so the ota clamp starts near that gate level.
 xmp4    pe     vbp    vdd    vdd  sg13_lv_pmos  w=9u    l=1u
 xmp4c   ctop   vbpc   pe     vdd  sg13_lv_pmos  w=9u    l=0.5u
-xrcl    ctop   ysr    vss         rppd          w=0.5u  l=30u
+xrcl    ctop   ysr    vss         rppd          w=0.5u  l=42u
 xmsr    ysr    ysr    vss    vss  sg13_lv_nmos  w=0.27u l=1u
 xmls    vclamp vclamp ctop   vdd  sg13_lv_pmos  w=2u    l=0.5u
 xmn2c   vclamp vbnc   nc     vss  sg13_lv_nmos  w=1u    l=0.5u

@@ -1,6 +1,7 @@
 *-----------------------------------------------------------------
 * cmfb.spice  first-stage and output common-mode loops
 *-----------------------------------------------------------------
+* vbp is kept on the port list for the drawn core and is not used.
 
 .subckt cmfb o1p o1n cm1 outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b vbn vbp vdd vss
 

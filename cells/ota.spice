@@ -10,22 +10,24 @@
 xmba    ya     vbp    vdd    vdd  sg13_lv_pmos  w=15u   l=1u    ng=2
 xmfa    ya     inp    xa     vss  sg13_lv_nmos  w=20u   l=1u    ng=2
 xmsa    xa     ya     vss    vss  sg13_lv_nmos  w=2u    l=1u
-xmca    vss    vclamp ya     vdd  sg13_lv_pmos  w=5u    l=0.5u
+xmca    vss    vclamp ya     vdd  sg13_lv_pmos  w=2.5u  l=0.5u
 
 *-- fvf cell b: follows inn, holds the source of the inp device ----
 xmbb    yb     vbp    vdd    vdd  sg13_lv_pmos  w=15u   l=1u    ng=2
 xmfb    yb     inn    xb     vss  sg13_lv_nmos  w=20u   l=1u    ng=2
 xmsb    xb     yb     vss    vss  sg13_lv_nmos  w=2u    l=1u
-xmcb    vss    vclamp yb     vdd  sg13_lv_pmos  w=5u    l=0.5u
+xmcb    vss    vclamp yb     vdd  sg13_lv_pmos  w=2.5u  l=0.5u
 
 *-- input pair -----------------------------------------------------
-* Each side is two stacked 1 um devices on one gate. The stack has
-* about twice the output resistance of a single 2 um device, whose
-* halo implants leave it no better than a 1 um one.
-xm1     o1p    inp    mp     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
-xm1b    mp     inp    xb     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
-xm2     o1n    inn    mn     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
-xm2b    mn     inn    xa     vss  sg13_lv_nmos  w=80u   l=1u    ng=8
+* Each side is three stacked 1 um devices on one gate. A stack has
+* far more output resistance than one long device, whose halo
+* implants leave it no better than a 1 um one.
+xm1     o1p    inp    mp     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
+xm1m    mp     inp    mp2    vss  sg13_lv_nmos  w=120u  l=1u    ng=12
+xm1b    mp2    inp    xb     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
+xm2     o1n    inn    mn     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
+xm2m    mn     inn    mn2    vss  sg13_lv_nmos  w=120u  l=1u    ng=12
+xm2b    mn2    inn    xa     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
 
 *-- shunt taps and their pmos diodes -------------------------------
 * Tap a carries a fixed fraction of shunt a (bias plus the inn device)
@@ -55,20 +57,24 @@ xmeqn   o1p    p1     o1n    vss  sg13_lv_nmos  w=20u   l=1u    ng=2
 xmeqp   o1p    p1b    o1n    vdd  sg13_lv_pmos  w=40u   l=1u    ng=4
 
 *-- second stage ---------------------------------------------------
-* Stacked pairs for output resistance, as in the input pair.
-xmn2p   outp   o1p    np2    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
-xmn2pb  np2    o1p    vss    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
-xmp2p   outp   cm2    pp2    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
-xmp2pb  pp2    cm2    vdd    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
-xmn2n   outn   o1n    nn2    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
-xmn2nb  nn2    o1n    vss    vss  sg13_lv_nmos  w=19u   l=0.25u ng=5
-xmp2n   outn   cm2    pn2    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
-xmp2nb  pn2    cm2    vdd    vdd  sg13_lv_pmos  w=80u   l=0.25u ng=10
+* Stacked three high for output resistance, as in the input pair.
+xmn2p   outp   o1p    np2    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
+xmn2pm  np2    o1p    np3    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
+xmn2pb  np3    o1p    vss    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
+xmp2p   outp   cm2    pp2    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
+xmp2pm  pp2    cm2    pp3    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
+xmp2pb  pp3    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
+xmn2n   outn   o1n    nn2    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
+xmn2nm  nn2    o1n    nn3    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
+xmn2nb  nn3    o1n    vss    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
+xmp2n   outn   cm2    pn2    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
+xmp2nm  pn2    cm2    pn3    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
+xmp2nb  pn3    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
 
 *-- miller compensation --------------------------------------------
-xrzp    o1p    rcp    vss         rppd          w=2u    l=10u
+xrzp    o1p    rcp    vss         rppd          w=2u    l=8u
 xccp    rcp    outp               cap_cmim      w=40u   l=40u
-xrzn    o1n    rcn    vss         rppd          w=2u    l=10u
+xrzn    o1n    rcn    vss         rppd          w=2u    l=8u
 xccn    rcn    outn               cap_cmim      w=40u   l=40u
 
 .ends ota

@@ -11,16 +11,16 @@ xn      out  in  vss  vss  sg13_lv_nmos  w={wn}  l={l}  ng={nf}
 xp      out  in  vdd  vdd  sg13_lv_pmos  w={wp}  l={l}  ng={nf}
 .ends phasegen_inv
 
-* input b is nearest the output, so it should be the later one
-.subckt phasegen_nor a b out vdd vss wn=1u wp=4u
-xna     out  a    vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
-xnb     out  b    vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
-xpa     mid  a    vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
-xpb     out  b    mid  vdd  sg13_lv_pmos  w={wp}  l=0.13u
+* input b is nearest the output, so it takes the later signal
+.subckt phasegen_nor a b out vdd vss wn=1u wp=4u nf=1
+xna     out  a    vss  vss  sg13_lv_nmos  w={wn}  l=0.13u  ng={nf}
+xnb     out  b    vss  vss  sg13_lv_nmos  w={wn}  l=0.13u  ng={nf}
+xpa     mid  a    vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u  ng={nf}
+xpb     out  b    mid  vdd  sg13_lv_pmos  w={wp}  l=0.13u  ng={nf}
 .ends phasegen_nor
 
-* rppd and cap_cmim set most of this delay, so it spreads far less
-* over the corners than a gate delay does
+* The RC part of this delay follows the rppd and cap_cmim corners and
+* not the MOS corner, which narrows the gap spread a little.
 .subckt phasegen_delay in out vdd vss rl=1u wi=1u wn=2u wp=4u
 xin     slow  in    vss  vss  sg13_lv_nmos  w={wi}    l=0.13u
 xip     slow  in    vdd  vdd  sg13_lv_pmos  w={2*wi}  l=0.13u
@@ -36,15 +36,16 @@ xop     out   rc    vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
 
 * Track is clk low (p1), hold is clk high (p2). Each side of the
 * latch is released only by the last line of the other side to turn
-* off, p1 and p2b, taken after their own drivers so that the gaps
-* hold with the real switch load.
+* off (p1 and p2b), taken after its driver so that the gaps hold with
+* the real switch load. The latch is metastable at the operating
+* point, so a transient must set track, hold0, hold and p1late by .ic.
 .subckt phasegen clk p1 p1b p1e p1eb p2 p2b vdd vss
 
 * clock input
 xclkb   clk    clkb   vdd vss  phasegen_inv  wn=1u    wp=2u
 
 * latch
-xnora   clk    hold   track   vdd vss  phasegen_nor  wn=4u  wp=16u
+xnora   clk    hold   track   vdd vss  phasegen_nor  wn=4u  wp=16u  nf=2
 xnorb   clkb   p1late hold0   vdd vss  phasegen_nor  wn=2u  wp=8u
 
 * early phase, sampling instant
@@ -73,6 +74,6 @@ xdrv2b  y2     p2b    vdd vss  phasegen_inv  wn=10u   wp=20u   nf=3
 
 * p2b back to the track side
 xk      p2b    k      vdd vss  phasegen_inv  wn=2u    wp=4u
-xg2     k      hold   vdd vss  phasegen_delay  rl=0.5u  wi=4u  wn=2u  wp=4u
+xg2     k      hold   vdd vss  phasegen_delay  rl=2u    wi=4u  wn=2u  wp=4u
 
 .ends phasegen

@@ -11,25 +11,27 @@
 * always drawn as many fingers.
 
 * input gate, also the next stage's gate in the testbenches
+* Near 0.6 V at slow_cold neither device conducts well, so both are
+* wide and their lengths are those of least resistance per gate area
+* in a length sweep with the body effect (0.4 um NMOS, 0.3 um PMOS).
 .subckt sampler_input_gate a b on onb vdd vss
-* L = 0.4 um is the least resistance per gate area at mid-rail
 xn      a  on   b  vss  sg13_lv_nmos  w=120u  l=0.4u  ng=24
 xp      a  onb  b  vdd  sg13_lv_pmos  w=120u  l=0.3u  ng=24
 .ends sampler_input_gate
 
-* flip gate
+* flip gate, inside the hold loop
 .subckt sampler_flip_gate a b on onb vdd vss
 xn      a  on   b  vss  sg13_lv_nmos  w=40u   l=0.4u  ng=8
 xp      a  onb  b  vdd  sg13_lv_pmos  w=40u   l=0.3u  ng=8
 .ends sampler_flip_gate
 
-* output short
+* output short, NMOS longer for a lower threshold at mid-rail
 .subckt sampler_short_gate a b on onb vdd vss
 xn      a  on   b  vss  sg13_lv_nmos  w=20u   l=0.5u  ng=4
 xp      a  onb  b  vdd  sg13_lv_pmos  w=20u   l=0.3u  ng=4
 .ends sampler_short_gate
 
-* top-plate gate to vcmi
+* top-plate gate, PMOS only because vcmi sits near 0.8 V
 .subckt sampler_top_gate a b onb vdd
 xp      a  onb  b  vdd  sg13_lv_pmos  w=40u   l=0.13u ng=8
 .ends sampler_top_gate

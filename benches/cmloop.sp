@@ -1,0 +1,210 @@
+sylhold cmloop: common-mode loop gains in hold, Tian probes at cm1 and cm2
+*-----------------------------------------------------------------
+* cmloop.sp  common-mode phase margins in hold
+*-----------------------------------------------------------------
+.include cells/wires.spice
+.include benches/nextstage.spice
+
+*-----------------------------------------------------------------
+* Core opened at cm1 and cm2
+*-----------------------------------------------------------------
+* Wired as the drawn core, except that cm1 is split into the trim
+* gates (cm1g) and the cmfb diode (cm1d), and cm2 into the output
+* pmos gates (cm2g) and the switched-capacitor node (cm2c).
+.subckt core_cmopen inp inn outp outn o1p o1n cm1g cm1d cm2g cm2c vref1 vbcm2 vocm
++                   p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
+xota   inp inn outp outn o1p o1n cm1g cm2g p1 p1b
++      vbn vbnc vbp vbpc vclamp vcmi vdd vss                   ota
+xcmfb  o1p o1n cm1d outp outn cm2c vref1 vbcm2 vocm p1 p1b p2 p2b
++      vbn vbp vdd vss                                         cmfb
+.ends core_cmopen
+
+*-----------------------------------------------------------------
+* Track-and-hold with the opened core
+*-----------------------------------------------------------------
+.subckt sylhold_cmopen inp inn outp outn clk iref sump sumn cm1g cm1d cm2g cm2c vdd vss
+xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
+xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
+xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
+xcore  sump sumn outp outn o1p o1n cm1g cm1d cm2g cm2c vref1 vbcm2 vocm
++      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core_cmopen
+xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
+.ends sylhold_cmopen
+
+*-----------------------------------------------------------------
+* Bench
+*-----------------------------------------------------------------
+
+*-- supply and reference -------------------------------------------
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+vnext   vnext 0     {vdd}
+ibias   vdd   iref  10u
+
+*-- clock: two and a half periods, then hold from 250 ns ----------
+* The dc value puts the operating point and the ac analysis in hold.
+vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0
++                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd})
+rclk    clks  clk   50
+
+*-- input at the common mode, 200 ohm per side ---------------------
+vinp    srcp  0     {vdd/2}
+vinn    srcn  0     {vdd/2}
+rinp    srcp  inp   200
+rinn    srcn  inn   200
+
+*-- device under test and next stage -------------------------------
+xdut    inp inn outp outn clk iref sump sumn cm1g cm1d cm2g cm2c vdd vss  sylhold_cmopen
+xnext   outp outn clk vnext vss  nextstage
+
+*-- tian probes ----------------------------------------------------
+vprb1   cm1g  cm1d  dc 0 ac 0
+iprb1   0     cm1d  dc 0 ac 0
+vprb2   cm2g  cm2c  dc 0 ac 0
+iprb2   0     cm2c  dc 0 ac 0
+
+*-- pins for the floating hold nodes -------------------------------
+* The series resistors keep the pins out of the transient and are
+* lowered to 1 ohm for the operating point. The inductors hide the
+* pins from every ac frequency of interest.
+vpinp   pinp  0     dc 0
+vpinn   pinn  0     dc 0
+vpin2   pin2  0     dc 0
+rpinp   pinp  lpinp 1e15
+rpinn   pinn  lpinn 1e15
+rpin2   pin2  lpin2 1e15
+lpinp   lpinp sump  1e9
+lpinn   lpinn sumn  1e9
+lpin2   lpin2 cm2g  1e9
+
+*-- slow nodes -----------------------------------------------------
+.include benches/nominal.ic
+.ic v(cm2g)={vdd-0.6}
+
+.control
+save v(sump) v(sumn) v(cm1g) v(cm1d) v(cm2g) v(cm2c) v(outp) v(outn)
++    v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
++    i(vprb1) i(vprb2)
+
+*-- transient into a long hold -------------------------------------
+tran 0.2n 550n 0 0.5n
+let last = length(time) - 1
+
+* Kept in the constants plot, so later analyses can read them
+setplot const
+let hold_sump = tran1.v(sump)[tran1.last]
+let hold_sumn = tran1.v(sumn)[tran1.last]
+let hold_cm2  = tran1.v(cm2g)[tran1.last]
+let hold_xa   = tran1.v(xdut.xcore.xota.xa)[tran1.last]
+let hold_xb   = tran1.v(xdut.xcore.xota.xb)[tran1.last]
+let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
+let hold_cm1  = tran1.v(cm1d)[tran1.last]
+setplot tran1
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 V"
+echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
+
+*-- operating point pinned at the hold levels ----------------------
+alter vpinp dc = hold_sump
+alter vpinn dc = hold_sumn
+alter vpin2 dc = hold_cm2
+alter rpinp resistance = 1
+alter rpinn resistance = 1
+alter rpin2 resistance = 1
+op
+let err_sump = abs(v(sump) - hold_sump)
+let err_sumn = abs(v(sumn) - hold_sumn)
+let err_xa   = abs(v(xdut.xcore.xota.xa) - hold_xa)
+let err_xb   = abs(v(xdut.xcore.xota.xb) - hold_xb)
+let err_ocm  = abs((v(outp) + v(outn))/2 - hold_ocm)
+let err_cm1  = abs(v(cm1d) - hold_cm1)
+echo "operating point error at sump $&err_sump V, sumn $&err_sumn V"
+echo "operating point error at the fvf nodes $&err_xa V and $&err_xb V"
+echo "operating point error of the output common mode $&err_ocm V, at cm1 $&err_cm1 V"
+setplot const
+let op_bad = (op1.err_sump gt 0.01) + (op1.err_sumn gt 0.01) + (op1.err_xa gt 0.01)
++          + (op1.err_xb gt 0.01) + (op1.err_ocm gt 0.01)
+setplot op1
+
+*-- first-stage loop at cm1 ----------------------------------------
+alter @vprb1[acmag] = 1
+ac dec 40 1k 10g
+let tv = -v(cm1d) / v(cm1g)
+alter @vprb1[acmag] = 0
+alter @iprb1[acmag] = 1
+ac dec 40 1k 10g
+let ti = (1 + i(vprb1)) / (-i(vprb1))
+alter @iprb1[acmag] = 0
+
+* Return ratio from the two injections (Middlebrook, Tian):
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+
+*-- output loop at cm2 ---------------------------------------------
+alter @vprb2[acmag] = 1
+ac dec 40 1k 10g
+let tv = -v(cm2c) / v(cm2g)
+alter @vprb2[acmag] = 0
+alter @iprb2[acmag] = 1
+ac dec 40 1k 10g
+let ti = (1 + i(vprb2)) / (-i(vprb2))
+let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+
+*-- margins of both loops ------------------------------------------
+* Crossings found by hand, interpolated in log frequency, so that
+* no measure line prints a stray figure.
+foreach loop ac2 ac4
+  setplot $loop
+  let tmag = mag(t)
+  let tph  = 180/pi * cph(t)
+  let ph_low = tph[0]
+  let gain_low = db(tmag[0])
+  let freq = real(frequency)
+  let ltmag = ln(tmag)
+  let n = length(freq)
+  let ugf = -1
+  let ph_ugf = 0
+  let k = 0
+  while k lt n - 1
+    if ltmag[k] ge 0
+      if ltmag[k+1] lt 0
+        let x = ltmag[k] / (ltmag[k] - ltmag[k+1])
+        let ugf = freq[k] * (freq[k+1]/freq[k])^x
+        let ph_ugf = tph[k] + x*(tph[k+1] - tph[k])
+        break
+      end
+    end
+    let k = k + 1
+  end
+  let pm = 180 + ph_ugf
+  let ugf_mhz = ugf / 1e6
+end
+
+setplot const
+let cm1_pm = ac2.pm
+let cm2_pm = ac4.pm
+let cm1_ugf = ac2.ugf_mhz
+let cm2_ugf = ac4.ugf_mhz
+let cm1_low = ac2.gain_low
+let cm2_low = ac4.gain_low
+let cm1_phlow = ac2.ph_low
+let cm2_phlow = ac4.ph_low
+echo "cm1 loop gain at 1 kHz $&cm1_low dB, phase $&cm1_phlow deg, unity gain at $&cm1_ugf MHz"
+echo "cm2 loop gain at 1 kHz $&cm2_low dB, phase $&cm2_phlow deg, unity gain at $&cm2_ugf MHz"
+let found = (ac2.ugf gt 0) * (ac4.ugf gt 0)
+if op_bad gt 0
+  echo "operating point is more than 10 mV from the hold levels, no figure"
+else
+  if found eq 0
+    echo "a common-mode loop gain never falls through 1, no figure"
+  else
+    let pm = cm1_pm
+    if cm2_pm lt cm1_pm
+      let pm = cm2_pm
+    end
+    echo "cm1_pm_deg = $&cm1_pm"
+    echo "cm2_pm_deg = $&cm2_pm"
+    echo "pm_deg = $&pm"
+  end
+end
+.endc
+.end

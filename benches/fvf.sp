@@ -1,0 +1,257 @@
+sylhold fvf: local loop of FVF cell a at three operating points, and hold-start recovery
+*-----------------------------------------------------------------
+* fvf.sp  FVF loop phase margin and hold-start recovery
+*-----------------------------------------------------------------
+.include cells/wires.spice
+.include benches/nextstage.spice
+.include benches/ota_fvfbreak.spice
+
+*-----------------------------------------------------------------
+* Track-and-hold with shunt gate a brought out
+*-----------------------------------------------------------------
+* The OTA is the generated copy whose shunt a takes its gate from
+* ysa instead of the follower drain ya. Instance names follow the
+* top level, so the OTA nodes are xdut.xcore.xota.NODE as usual.
+.subckt core_fvfopen inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
++                    p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa
+xota   inp inn outp outn o1p o1n cm1 cm2 p1 p1b
++      vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa            ota_fvfbreak
+xcmfb  o1p o1n cm1 outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b
++      vbn vbp vdd vss                                         cmfb
+.ends core_fvfopen
+
+.subckt sylhold_fvfopen inp inn outp outn clk iref sump sumn cm2 o1p o1n ya ysa vdd vss
+xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
+xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
+xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
+xcore  sump sumn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
++      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa  core_fvfopen
+xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
+.ends sylhold_fvfopen
+
+*-----------------------------------------------------------------
+* Bench
+*-----------------------------------------------------------------
+
+*-- supply and reference -------------------------------------------
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+vnext   vnext 0     {vdd}
+ibias   vdd   iref  10u
+
+*-- clock: warm-up, two full-scale holds of 100 ns, a quiet hold ---
+* The dc value puts the operating points and the ac analyses in hold.
+vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0
++                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd}
++                         350n {vdd} 350.1n 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0
++                         550n 0 550.1n {vdd})
+rclk    clks  clk   50
+
+*-- input: +0.5 V, -0.5 V, then zero, 200 ohm per side --------------
+.param vcm = {vdd/2}
+vdiff   diff  0     pwl(0 0 200n 0 200.1n 0.5 350n 0.5 350.1n -0.5 500n -0.5 500.1n 0)
+einp    srcp  0     vol='vcm + v(diff)/2'
+einn    srcn  0     vol='vcm - v(diff)/2'
+rinp    srcp  inp   200
+rinn    srcn  inn   200
+
+*-- device under test and next stage -------------------------------
+xdut    inp inn outp outn clk iref sump sumn cm2 o1p o1n ya ysa vdd vss  sylhold_fvfopen
+xnext   outp outn clk vnext vss  nextstage
+
+*-- tian probe at shunt gate a -------------------------------------
+vprb    ysa   ya    dc 0 ac 0
+iprb    0     ya    dc 0 ac 0
+
+*-- pins for the floating hold nodes -------------------------------
+* The series resistors keep the pins out of the transient and are
+* lowered to 1 ohm for the operating points. The inductors hide the
+* pins from every ac frequency of interest.
+vpinp   pinp  0     dc 0
+vpinn   pinn  0     dc 0
+vpin2   pin2  0     dc 0
+rpinp   pinp  lpinp 1e15
+rpinn   pinn  lpinn 1e15
+rpin2   pin2  lpin2 1e15
+lpinp   lpinp sump  1e9
+lpinn   lpinn sumn  1e9
+lpin2   lpin2 cm2   1e9
+
+*-- first-stage output pins for the offset points ------------------
+* At the start of a hold the first-stage outputs are held by the
+* Miller capacitors while the pair current is far from its balance.
+* Pinning them keeps the pair of an offset point in saturation with
+* that current, where alone the open stage would rail.
+vpin1p  pin1p 0     dc 0
+vpin1n  pin1n 0     dc 0
+rpin1p  pin1p lpin1p 1e15
+rpin1n  pin1n lpin1n 1e15
+lpin1p  lpin1p o1p  1e9
+lpin1n  lpin1n o1n  1e9
+
+*-- slow nodes -----------------------------------------------------
+.include benches/nominal.ic
+.ic v(cm2)={vdd-0.6}
+
+.control
+save v(sump) v(sumn) v(cm2) v(outp) v(outn) v(ya) v(ysa) v(o1p) v(o1n)
++    v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb) i(vprb)
+
+*-- transient: two full-scale hold starts, then a quiet hold -------
+tran 0.1n 750n 0 0.2n
+let xa = v(xdut.xcore.xota.xa)
+let xb = v(xdut.xcore.xota.xb)
+
+* least shunt drain-source voltage in both full-scale holds
+let fullscale = (time ge 250n) * (time le 350n) + (time ge 400n) * (time le 500n)
+let vds_min = vecmin(xa * fullscale + 10 * (1 - fullscale))
+let vds_min_b = vecmin(xb * fullscale + 10 * (1 - fullscale))
+if vds_min_b lt vds_min
+  let vds_min = vds_min_b
+end
+
+* recovery: last exit from 10 mV of the value at the end of the hold
+let recovery = 0
+foreach edge 250e-9 400e-9
+  let window = (time ge $edge) * (time le $edge + 100e-9)
+  let tail = (time ge $edge + 95e-9) * (time le $edge + 99.5e-9)
+  foreach node xa xb
+    let settled = mean({$node} * tail) / mean(tail)
+    let outside = (abs({$node} - settled) gt 0.01) * window
+    let late = vecmax(outside * time) - $edge
+    if late gt recovery
+      let recovery = late
+    end
+  end
+end
+let recovery_ns = recovery * 1e9
+echo "hold start: least shunt drain-source voltage $&vds_min V, fvf recovery $&recovery_ns ns"
+
+* Kept in the constants plot, so later analyses can read them
+let last = length(time) - 1
+setplot const
+let hold_sump = tran1.v(sump)[tran1.last]
+let hold_sumn = tran1.v(sumn)[tran1.last]
+let hold_cm2  = tran1.v(cm2)[tran1.last]
+let hold_xa   = tran1.xa[tran1.last]
+let hold_xb   = tran1.xb[tran1.last]
+let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
+let hold_o1p  = tran1.v(o1p)[tran1.last]
+let hold_o1n  = tran1.v(o1n)[tran1.last]
+let fvf_vds_min = tran1.vds_min
+let fvf_recovery = tran1.recovery_ns
+let op_bad = 0
+let pm_worst = 1000
+let found_all = 1
+setplot tran1
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm2 $&hold_cm2 V"
+echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
+
+*-- three operating points -----------------------------------------
+* The pinned summing nodes are moved apart by the offset. A positive
+* offset lifts the source of the inn device (xm2b) and lowers its
+* gate, so the pair transistor of cell a is off; a negative one
+* boosts it.
+alter vpin2 dc = hold_cm2
+alter rpinp resistance = 1
+alter rpinn resistance = 1
+alter rpin2 resistance = 1
+alter vpin1p dc = hold_o1p
+alter vpin1n dc = hold_o1n
+foreach offset 0 0.25 -0.25
+  alter vpinp dc = hold_sump + $offset / 2
+  alter vpinn dc = hold_sumn - $offset / 2
+  if $offset ne 0
+    alter rpin1p resistance = 1
+    alter rpin1n resistance = 1
+  end
+  op
+  let vgs_pair = v(sumn) - v(xdut.xcore.xota.xa)
+  let ids_pair = @n.xdut.xcore.xota.xm2b.nsg13_lv_nmos[ids] * 1e6
+  let ids_shunt = @n.xdut.xcore.xota.xmsa.nsg13_lv_nmos[ids] * 1e6
+  let vnode = v(xdut.xcore.xota.xa)
+  let vgate = v(ya)
+  echo "offset $offset V: fvf node $&vnode V, shunt gate $&vgate V, pair vgs $&vgs_pair V"
+  echo "offset $offset V: pair current $&ids_pair uA, shunt current $&ids_shunt uA"
+  if $offset eq 0
+    let err_sump = abs(v(sump) - hold_sump)
+    let err_sumn = abs(v(sumn) - hold_sumn)
+    let err_xa   = abs(v(xdut.xcore.xota.xa) - hold_xa)
+    let err_xb   = abs(v(xdut.xcore.xota.xb) - hold_xb)
+    let err_ocm  = abs((v(outp) + v(outn))/2 - hold_ocm)
+    echo "operating point error at sump $&err_sump V, sumn $&err_sumn V"
+    echo "operating point error at the fvf nodes $&err_xa V and $&err_xb V"
+    echo "operating point error of the output common mode $&err_ocm V"
+    let bad = (err_sump gt 0.01) + (err_sumn gt 0.01) + (err_xa gt 0.01)
++           + (err_xb gt 0.01) + (err_ocm gt 0.01)
+    set opplot = $curplot
+    setplot const
+    let op_bad = {$opplot}.bad
+    setplot $opplot
+  end
+
+  alter @vprb[acmag] = 1
+  ac dec 40 1k 100g
+  let tv = -v(ya) / v(ysa)
+  set acv = $curplot
+  alter @vprb[acmag] = 0
+  alter @iprb[acmag] = 1
+  ac dec 40 1k 100g
+  alter @iprb[acmag] = 0
+  let ti = (1 + i(vprb)) / (-i(vprb))
+
+  * Return ratio from the two injections (Middlebrook, Tian):
+  * T = (Tv Ti - 1) / (Tv + Ti + 2)
+  let t = ({$acv}.tv * ti - 1) / ({$acv}.tv + ti + 2)
+  let tmag = mag(t)
+  let tph  = 180/pi * cph(t)
+  let ph_low = tph[0]
+  let gain_low = db(tmag[0])
+  let freq = real(frequency)
+  let ltmag = ln(tmag)
+  let n = length(freq)
+  let ugf = -1
+  let ph_ugf = 0
+  let k = 0
+  while k lt n - 1
+    if ltmag[k] ge 0
+      if ltmag[k+1] lt 0
+        let x = ltmag[k] / (ltmag[k] - ltmag[k+1])
+        let ugf = freq[k] * (freq[k+1]/freq[k])^x
+        let ph_ugf = tph[k] + x*(tph[k+1] - tph[k])
+        break
+      end
+    end
+    let k = k + 1
+  end
+  let pm = 180 + ph_ugf
+  let ugf_mhz = ugf / 1e6
+  echo "offset $offset V: loop gain at 1 kHz $&gain_low dB, phase $&ph_low deg"
+  echo "offset $offset V: unity gain at $&ugf_mhz MHz, margin $&pm deg"
+  set acplot = $curplot
+  setplot const
+  let point_ugf = {$acplot}.ugf
+  let point_pm = {$acplot}.pm
+  if point_ugf lt 0
+    let found_all = 0
+  end
+  if point_pm lt pm_worst
+    let pm_worst = point_pm
+  end
+  setplot $acplot
+end
+
+setplot const
+echo "fvf_vds_min_v = $&fvf_vds_min"
+echo "fvf_recovery_ns = $&fvf_recovery"
+if op_bad gt 0
+  echo "operating point is more than 10 mV from the hold levels, no figure"
+else
+  if found_all eq 0
+    echo "an fvf loop gain never falls through 1, no figure"
+  else
+    echo "pm_deg = $&pm_worst"
+  end
+end
+.endc
+.end

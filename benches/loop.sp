@@ -1,0 +1,198 @@
+sylhold loop: differential loop gain in hold, Tian probes at the summing nodes
+*-----------------------------------------------------------------
+* loop.sp  differential phase margin in hold
+*-----------------------------------------------------------------
+.include cells/core.spice
+.include cells/wires.spice
+.include benches/nextstage.spice
+
+*-----------------------------------------------------------------
+* Track-and-hold opened at the summing nodes
+*-----------------------------------------------------------------
+* The blocks are wired as in the top level, but each summing node is
+* split into its capacitor side (sumpc, sumnc) and its amplifier side
+* (sump, sumn), so that a probe can sit between them.
+.subckt sylhold_open inp inn outp outn clk iref sump sumpc sumn sumnc cm2 vdd vss
+xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
+xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
+xsamp  inp inn sumpc sumnc outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
+xcore  sump sumn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
++      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
+xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
+.ends sylhold_open
+
+*-----------------------------------------------------------------
+* Bench
+*-----------------------------------------------------------------
+
+*-- supply and reference -------------------------------------------
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+vnext   vnext 0     {vdd}
+ibias   vdd   iref  10u
+
+*-- clock: two and a half periods, then hold from 250 ns ----------
+* The dc value puts the operating point and the ac analysis in hold.
+vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0
++                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd})
+rclk    clks  clk   50
+
+*-- input at the common mode, 200 ohm per side ---------------------
+vinp    srcp  0     {vdd/2}
+vinn    srcn  0     {vdd/2}
+rinp    srcp  inp   200
+rinn    srcn  inn   200
+
+*-- device under test and next stage -------------------------------
+xdut    inp inn outp outn clk iref sump sumpc sumn sumnc cm2 vdd vss  sylhold_open
+xnext   outp outn clk vnext vss  nextstage
+
+*-- tian probes, injecting with opposite signs ----------------------
+vprbp   sump  sumpc  dc 0 ac 0
+vprbn   sumn  sumnc  dc 0 ac 0
+iprbp   0     sumpc  dc 0 ac 0
+iprbn   0     sumnc  dc 0 ac 0
+
+*-- pins for the floating hold nodes -------------------------------
+* The series resistors keep the pins out of the transient and are
+* lowered to 1 ohm for the operating point. The inductors hide the
+* pins from every ac frequency of interest.
+vpinp   pinp  0     dc 0
+vpinn   pinn  0     dc 0
+vpin2   pin2  0     dc 0
+rpinp   pinp  lpinp 1e15
+rpinn   pinn  lpinn 1e15
+rpin2   pin2  lpin2 1e15
+lpinp   lpinp sump  1e9
+lpinn   lpinn sumn  1e9
+lpin2   lpin2 cm2   1e9
+
+*-- slow nodes -----------------------------------------------------
+.include benches/nominal.ic
+.ic v(cm2)={vdd-0.6}
+
+.control
+save v(sump) v(sumn) v(sumpc) v(sumnc) v(cm2) v(outp) v(outn)
++    v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
++    i(vprbp) i(vprbn)
+
+*-- transient into a long hold -------------------------------------
+tran 0.2n 550n 0 0.5n
+let last = length(time) - 1
+
+* Kept in the constants plot, so later analyses can read them
+setplot const
+let hold_sump = tran1.v(sump)[tran1.last]
+let hold_sumn = tran1.v(sumn)[tran1.last]
+let hold_cm2  = tran1.v(cm2)[tran1.last]
+let hold_xa   = tran1.v(xdut.xcore.xota.xa)[tran1.last]
+let hold_xb   = tran1.v(xdut.xcore.xota.xb)[tran1.last]
+let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
+let hold_od   = tran1.v(outp)[tran1.last] - tran1.v(outn)[tran1.last]
+setplot tran1
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm2 $&hold_cm2 V"
+echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
+
+*-- operating point pinned at the hold levels ----------------------
+alter vpinp dc = hold_sump
+alter vpinn dc = hold_sumn
+alter vpin2 dc = hold_cm2
+alter rpinp resistance = 1
+alter rpinn resistance = 1
+alter rpin2 resistance = 1
+op
+let err_sump = abs(v(sump) - hold_sump)
+let err_sumn = abs(v(sumn) - hold_sumn)
+let err_xa   = abs(v(xdut.xcore.xota.xa) - hold_xa)
+let err_xb   = abs(v(xdut.xcore.xota.xb) - hold_xb)
+let err_ocm  = abs((v(outp) + v(outn))/2 - hold_ocm)
+let err_od   = v(outp) - v(outn) - hold_od
+echo "operating point error at sump $&err_sump V, sumn $&err_sumn V"
+echo "operating point error at the fvf nodes $&err_xa V and $&err_xb V"
+echo "operating point error of the output common mode $&err_ocm V"
+echo "operating point error of the differential output $&err_od V"
+setplot const
+let op_bad = (op1.err_sump gt 0.01) + (op1.err_sumn gt 0.01) + (op1.err_xa gt 0.01)
++          + (op1.err_xb gt 0.01) + (op1.err_ocm gt 0.01)
+setplot op1
+
+*-- voltage injection ----------------------------------------------
+alter @vprbp[acmag] = 0.5
+alter @vprbn[acmag] = 0.5
+alter @vprbn[acphase] = 180
+ac dec 40 1k 10g
+let tv = -(v(sumpc) - v(sumnc)) / (v(sump) - v(sumn))
+
+*-- current injection ----------------------------------------------
+alter @vprbp[acmag] = 0
+alter @vprbn[acmag] = 0
+alter @iprbp[acmag] = 0.5
+alter @iprbn[acmag] = 0.5
+alter @iprbn[acphase] = 180
+ac dec 40 1k 10g
+let iprobe = i(vprbp) - i(vprbn)
+let ti = (1 + iprobe) / (-iprobe)
+
+*-- loop gain and margins ------------------------------------------
+* Return ratio from the two injections (Middlebrook, Tian):
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tmag = mag(t)
+let tph  = 180/pi * cph(t)
+let ph_low = tph[0]
+let gain_low = db(tmag[0])
+echo "loop gain at 1 kHz $&gain_low dB, phase $&ph_low deg"
+
+* Crossings found by hand, interpolated in log frequency, so that
+* no measure line prints a stray figure.
+let freq = real(frequency)
+let ltmag = ln(tmag)
+let n = length(freq)
+let ugf = -1
+let ph_ugf = 0
+let f180 = -1
+let mag180 = 0
+let k = 0
+while k lt n - 1
+  if ugf lt 0
+    if ltmag[k] ge 0
+      if ltmag[k+1] lt 0
+        let x = ltmag[k] / (ltmag[k] - ltmag[k+1])
+        let ugf = freq[k] * (freq[k+1]/freq[k])^x
+        let ph_ugf = tph[k] + x*(tph[k+1] - tph[k])
+      end
+    end
+  end
+  if f180 lt 0
+    if tph[k] gt -180
+      if tph[k+1] le -180
+        let x = (tph[k] + 180) / (tph[k] - tph[k+1])
+        let f180 = freq[k] * (freq[k+1]/freq[k])^x
+        let mag180 = exp(ltmag[k] + x*(ltmag[k+1] - ltmag[k]))
+      end
+    end
+  end
+  let k = k + 1
+end
+
+if op_bad gt 0
+  echo "operating point is more than 10 mV from the hold levels, no figure"
+else
+  if ugf lt 0
+    echo "loop gain never falls through 1, no figure"
+  else
+    let pm = 180 + ph_ugf
+    let ugf_mhz = ugf / 1e6
+    echo "pm_deg = $&pm"
+    echo "ugf_mhz = $&ugf_mhz"
+    if f180 gt 0
+      let gm_db = -db(mag180)
+      let f180_mhz = f180 / 1e6
+      echo "gain margin $&gm_db dB at $&f180_mhz MHz"
+    else
+      echo "no phase crossing of -180 deg below 10 GHz, gain margin not found"
+    end
+  end
+end
+.endc
+.end
