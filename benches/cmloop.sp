@@ -22,11 +22,14 @@ xcmfb  o1p o1n cm1d outp outn cm2c vref1 vbcm2 vocm p1 p1b p2 p2b
 *-----------------------------------------------------------------
 * Track-and-hold with the opened core
 *-----------------------------------------------------------------
-.subckt sylhold_cmopen inp inn outp outn clk iref sump sumn cm1g cm1d cm2g cm2c vdd vss
+.subckt sylhold_cmopen inp inn outp outn clk iref sump sumn cm1g cm1d cm2g cm2pin vdd vss
+* cm2 stays an inner net, so the start levels reach it by name
+vcm2   cm2 cm2pin dc 0
+
 xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
 xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
 xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
-xcore  sump sumn outp outn o1p o1n cm1g cm1d cm2g cm2c vref1 vbcm2 vocm
+xcore  sump sumn outp outn o1p o1n cm1g cm1d cm2g cm2 vref1 vbcm2 vocm
 +      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core_cmopen
 xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
 .ends sylhold_cmopen
@@ -41,10 +44,18 @@ vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
 
-*-- clock: two and a half periods, then hold from 250 ns ----------
+*-- clock: ten periods, then hold from 1050 ns --------------------
 * The dc value puts the operating point and the ac analysis in hold.
+* Ten periods are needed because from the nominal start levels the
+* output common mode is still 0.15 V low after three at slow_cold.
 vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0
-+                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd})
++                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd}
++                         300.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0 450n 0
++                         450.1n {vdd} 500n {vdd} 500.1n 0 550n 0 550.1n {vdd} 600n {vdd}
++                         600.1n 0 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0 750n 0
++                         750.1n {vdd} 800n {vdd} 800.1n 0 850n 0 850.1n {vdd} 900n {vdd}
++                         900.1n 0 950n 0 950.1n {vdd} 1000n {vdd} 1000.1n 0 1050n 0
++                         1050.1n {vdd})
 rclk    clks  clk   50
 
 *-- input at the common mode, 200 ohm per side ---------------------
@@ -79,7 +90,6 @@ lpin2   lpin2 cm2g  1e9
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
-.ic v(cm2g)={vdd-0.6}
 
 .control
 save v(sump) v(sumn) v(cm1g) v(cm1d) v(cm2g) v(cm2c) v(outp) v(outn)
@@ -87,7 +97,7 @@ save v(sump) v(sumn) v(cm1g) v(cm1d) v(cm2g) v(cm2c) v(outp) v(outn)
 +    i(vprb1) i(vprb2)
 
 *-- transient into a long hold -------------------------------------
-tran 0.2n 550n 0 0.5n
+tran 0.1n 1350n 0 0.2n
 let last = length(time) - 1
 
 * Kept in the constants plot, so later analyses can read them
@@ -150,6 +160,9 @@ let ti = (1 + i(vprb2)) / (-i(vprb2))
 let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 
 *-- margins of both loops ------------------------------------------
+* The sweeps start at 1 kHz. Below that the gate leakage of the
+* floating hold nodes shapes both loops, which no 50 ns hold can see,
+* and the cm1 loop phase wraps through a leakage notch near 40 Hz.
 * Crossings found by hand, interpolated in log frequency, so that
 * no measure line prints a stray figure.
 foreach loop ac2 ac4
@@ -176,6 +189,13 @@ foreach loop ac2 ac4
     let k = k + 1
   end
   let pm = 180 + ph_ugf
+  * a margin is quoted within one turn of the phase
+  if pm gt 180
+    let pm = pm - 360
+  end
+  if pm le -180
+    let pm = pm + 360
+  end
   let ugf_mhz = ugf / 1e6
 end
 

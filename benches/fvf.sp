@@ -20,7 +20,10 @@ xcmfb  o1p o1n cm1 outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b
 +      vbn vbp vdd vss                                         cmfb
 .ends core_fvfopen
 
-.subckt sylhold_fvfopen inp inn outp outn clk iref sump sumn cm2 o1p o1n ya ysa vdd vss
+.subckt sylhold_fvfopen inp inn outp outn clk iref sump sumn cm2pin o1p o1n ya ysa vdd vss
+* cm2 stays an inner net, so the start levels reach it by name
+vcm2   cm2 cm2pin dc 0
+
 xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
 xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
 xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
@@ -39,17 +42,24 @@ vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
 
-*-- clock: warm-up, two full-scale holds of 100 ns, a quiet hold ---
+*-- clock: ten periods, two full-scale holds of 100 ns, a quiet hold
 * The dc value puts the operating points and the ac analyses in hold.
+* Ten periods are needed because from the nominal start levels the
+* output common mode is still 0.15 V low after three at slow_cold.
 vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0
-+                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd}
-+                         350n {vdd} 350.1n 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0
-+                         550n 0 550.1n {vdd})
++                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd}
++                         300.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0 450n 0
++                         450.1n {vdd} 500n {vdd} 500.1n 0 550n 0 550.1n {vdd} 600n {vdd}
++                         600.1n 0 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0 750n 0
++                         750.1n {vdd} 800n {vdd} 800.1n 0 850n 0 850.1n {vdd} 900n {vdd}
++                         900.1n 0 950n 0 950.1n {vdd} 1000n {vdd} 1000.1n 0 1050n 0
++                         1050.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0 1200.1n {vdd} 1300n {vdd}
++                         1300.1n 0 1350n 0 1350.1n {vdd})
 rclk    clks  clk   50
 
 *-- input: +0.5 V, -0.5 V, then zero, 200 ohm per side --------------
 .param vcm = {vdd/2}
-vdiff   diff  0     pwl(0 0 200n 0 200.1n 0.5 350n 0.5 350.1n -0.5 500n -0.5 500.1n 0)
+vdiff   diff  0     pwl(0 0 1000n 0 1000.1n 0.5 1150n 0.5 1150.1n -0.5 1300n -0.5 1300.1n 0)
 einp    srcp  0     vol='vcm + v(diff)/2'
 einn    srcn  0     vol='vcm - v(diff)/2'
 rinp    srcp  inp   200
@@ -91,19 +101,18 @@ lpin1n  lpin1n o1n  1e9
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
-.ic v(cm2)={vdd-0.6}
 
 .control
 save v(sump) v(sumn) v(cm2) v(outp) v(outn) v(ya) v(ysa) v(o1p) v(o1n)
 +    v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb) i(vprb)
 
 *-- transient: two full-scale hold starts, then a quiet hold -------
-tran 0.1n 750n 0 0.2n
+tran 0.1n 1650n 0 0.2n
 let xa = v(xdut.xcore.xota.xa)
 let xb = v(xdut.xcore.xota.xb)
 
 * least shunt drain-source voltage in both full-scale holds
-let fullscale = (time ge 250n) * (time le 350n) + (time ge 400n) * (time le 500n)
+let fullscale = (time ge 1050n) * (time le 1150n) + (time ge 1200n) * (time le 1300n)
 let vds_min = vecmin(xa * fullscale + 10 * (1 - fullscale))
 let vds_min_b = vecmin(xb * fullscale + 10 * (1 - fullscale))
 if vds_min_b lt vds_min
@@ -112,7 +121,7 @@ end
 
 * recovery: last exit from 10 mV of the value at the end of the hold
 let recovery = 0
-foreach edge 250e-9 400e-9
+foreach edge 1050e-9 1200e-9
   let window = (time ge $edge) * (time le $edge + 100e-9)
   let tail = (time ge $edge + 95e-9) * (time le $edge + 99.5e-9)
   foreach node xa xb
@@ -151,14 +160,16 @@ echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_
 * The pinned summing nodes are moved apart by the offset. A positive
 * offset lifts the source of the inn device (xm2b) and lowers its
 * gate, so the pair transistor of cell a is off; a negative one
-* boosts it.
+* boosts it. Beyond about -0.15 V the shunt gate reaches its clamp
+* at tt and the cell leaves regulation, so the boosted point stays
+* at -0.1 V, where the pair carries near three times its current.
 alter vpin2 dc = hold_cm2
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
 alter vpin1p dc = hold_o1p
 alter vpin1n dc = hold_o1n
-foreach offset 0 0.25 -0.25
+foreach offset 0 0.25 -0.1
   alter vpinp dc = hold_sump + $offset / 2
   alter vpinn dc = hold_sumn - $offset / 2
   if $offset ne 0
@@ -225,18 +236,33 @@ foreach offset 0 0.25 -0.25
     let k = k + 1
   end
   let pm = 180 + ph_ugf
+  * a margin is quoted within one turn of the phase
+  if pm gt 180
+    let pm = pm - 360
+  end
+  if pm le -180
+    let pm = pm + 360
+  end
   let ugf_mhz = ugf / 1e6
+  let below = vecmax(ltmag) lt 0
   echo "offset $offset V: loop gain at 1 kHz $&gain_low dB, phase $&ph_low deg"
-  echo "offset $offset V: unity gain at $&ugf_mhz MHz, margin $&pm deg"
+  if below
+    echo "offset $offset V: loop gain below 1 at every frequency, the cell is clamped and has no margin to quote"
+  else
+    echo "offset $offset V: unity gain at $&ugf_mhz MHz, margin $&pm deg"
+  end
   set acplot = $curplot
   setplot const
   let point_ugf = {$acplot}.ugf
   let point_pm = {$acplot}.pm
-  if point_ugf lt 0
-    let found_all = 0
-  end
-  if point_pm lt pm_worst
-    let pm_worst = point_pm
+  let point_below = {$acplot}.below
+  if point_below eq 0
+    if point_ugf lt 0
+      let found_all = 0
+    end
+    if point_pm lt pm_worst
+      let pm_worst = point_pm
+    end
   end
   setplot $acplot
 end
@@ -250,7 +276,11 @@ else
   if found_all eq 0
     echo "an fvf loop gain never falls through 1, no figure"
   else
-    echo "pm_deg = $&pm_worst"
+    if pm_worst gt 999
+      echo "no operating point has an fvf loop gain above 1, no figure"
+    else
+      echo "pm_deg = $&pm_worst"
+    end
   end
 end
 .endc

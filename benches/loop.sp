@@ -12,7 +12,10 @@ sylhold loop: differential loop gain in hold, Tian probes at the summing nodes
 * The blocks are wired as in the top level, but each summing node is
 * split into its capacitor side (sumpc, sumnc) and its amplifier side
 * (sump, sumn), so that a probe can sit between them.
-.subckt sylhold_open inp inn outp outn clk iref sump sumpc sumn sumnc cm2 vdd vss
+.subckt sylhold_open inp inn outp outn clk iref sump sumpc sumn sumnc cm2pin vdd vss
+* cm2 stays an inner net, so the start levels reach it by name
+vcm2   cm2 cm2pin dc 0
+
 xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
 xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
 xsamp  inp inn sumpc sumnc outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
@@ -31,10 +34,18 @@ vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
 
-*-- clock: two and a half periods, then hold from 250 ns ----------
+*-- clock: ten periods, then hold from 1050 ns --------------------
 * The dc value puts the operating point and the ac analysis in hold.
+* Ten periods are needed because from the nominal start levels the
+* output common mode is still 0.15 V low after three at slow_cold.
 vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0
-+                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd})
++                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd}
++                         300.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0 450n 0
++                         450.1n {vdd} 500n {vdd} 500.1n 0 550n 0 550.1n {vdd} 600n {vdd}
++                         600.1n 0 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0 750n 0
++                         750.1n {vdd} 800n {vdd} 800.1n 0 850n 0 850.1n {vdd} 900n {vdd}
++                         900.1n 0 950n 0 950.1n {vdd} 1000n {vdd} 1000.1n 0 1050n 0
++                         1050.1n {vdd})
 rclk    clks  clk   50
 
 *-- input at the common mode, 200 ohm per side ---------------------
@@ -69,7 +80,6 @@ lpin2   lpin2 cm2   1e9
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
-.ic v(cm2)={vdd-0.6}
 
 .control
 save v(sump) v(sumn) v(sumpc) v(sumnc) v(cm2) v(outp) v(outn)
@@ -77,7 +87,7 @@ save v(sump) v(sumn) v(sumpc) v(sumnc) v(cm2) v(outp) v(outn)
 +    i(vprbp) i(vprbn)
 
 *-- transient into a long hold -------------------------------------
-tran 0.2n 550n 0 0.5n
+tran 0.1n 1350n 0 0.2n
 let last = length(time) - 1
 
 * Kept in the constants plot, so later analyses can read them
@@ -182,6 +192,13 @@ else
     echo "loop gain never falls through 1, no figure"
   else
     let pm = 180 + ph_ugf
+    * a margin is quoted within one turn of the phase
+    if pm gt 180
+      let pm = pm - 360
+    end
+    if pm le -180
+      let pm = pm + 360
+    end
     let ugf_mhz = ugf / 1e6
     echo "pm_deg = $&pm"
     echo "ugf_mhz = $&ugf_mhz"

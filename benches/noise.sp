@@ -9,7 +9,10 @@ sylhold noise: integrated output noise in hold plus sampled kT/C
 *-----------------------------------------------------------------
 * Track-and-hold with the floating hold nodes brought out
 *-----------------------------------------------------------------
-.subckt sylhold_pins inp inn outp outn clk iref sump sumn cm2 vdd vss
+.subckt sylhold_pins inp inn outp outn clk iref sump sumn cm2pin vdd vss
+* cm2 stays an inner net, so the start levels reach it by name
+vcm2   cm2 cm2pin dc 0
+
 xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
 xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
 xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
@@ -28,10 +31,18 @@ vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
 
-*-- clock: two and a half periods, then hold from 250 ns ----------
+*-- clock: ten periods, then hold from 1050 ns --------------------
 * The dc value puts the operating point and the ac analysis in hold.
+* Ten periods are needed because from the nominal start levels the
+* output common mode is still 0.15 V low after three at slow_cold.
 vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0
-+                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd})
++                         150.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd}
++                         300.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0 450n 0
++                         450.1n {vdd} 500n {vdd} 500.1n 0 550n 0 550.1n {vdd} 600n {vdd}
++                         600.1n 0 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0 750n 0
++                         750.1n {vdd} 800n {vdd} 800.1n 0 850n 0 850.1n {vdd} 900n {vdd}
++                         900.1n 0 950n 0 950.1n {vdd} 1000n {vdd} 1000.1n 0 1050n 0
++                         1050.1n {vdd})
 rclk    clks  clk   50
 
 *-- input at the common mode, 200 ohm per side ---------------------
@@ -63,13 +74,12 @@ btemp   tcelsius 0  v=temper
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
-.ic v(cm2)={vdd-0.6}
 
 .control
 echo "estimate only: ngspice has no periodic noise analysis, so the hold circuit is taken as time-invariant"
 
 *-- transient into a long hold -------------------------------------
-tran 0.2n 550n 0 0.5n
+tran 0.1n 1350n 0 0.2n
 let last = length(time) - 1
 
 * Kept in the constants plot, so later analyses can read them
