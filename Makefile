@@ -25,5 +25,24 @@ signoff:
 sweep:
 	$(PYTHON) tools/switch_sweep.py --out doc/switch_sweep.md
 
+# Shortest benches at the crossings that the ranges allow. Each run
+# keeps its table in doc/crossings/, misses included.
+CROSSINGS := slow_cold:function slow_cold:fvf fast_cold:function fast_cold:fvf
+crossings:
+	mkdir -p doc/crossings
+	set -e; for case in $(CROSSINGS); do \
+	    corner=$${case%%:*}; bench=$${case##*:}; \
+	    at="--at temp=85 --at vdd=1.08"; [ $$corner = slow_cold ] && at=""; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner $$at --samples 0 \
+	        --out build/crossings/$$corner.$$bench || true; \
+	    cp build/crossings/$$corner.$$bench/spec/table.md \
+	        doc/crossings/$$corner.$$bench.md; \
+	done
+	set -e; for offset in -0.05 0.05; do \
+	    signoff sim $(CONFIG) settle --corner fast_cold --at temp=85 --at vdd=1.08 \
+	        --at cm_offset=$$offset --samples 0 --out build/crossings/settle$$offset || true; \
+	    cp build/crossings/settle$$offset/spec/table.md doc/crossings/fast_hot_low.settle.cm$$offset.md; \
+	done
+
 clean:
 	rm -rf build

@@ -99,6 +99,11 @@ rpin1n  pin1n lpin1n 1e15
 lpin1p  lpin1p o1p  1e9
 lpin1n  lpin1n o1n  1e9
 
+*-- solver -------------------------------------------------------
+* At slow_cold the transient stalls on the track edge after the
+* positive full-scale hold, at the fvf node, with the default gmin.
+.option gmin=1e-15
+
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
 
