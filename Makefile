@@ -5,15 +5,19 @@ CONFIG  := signoff/sylhold.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: sim test unit signoff sweep crossings clean
+.PHONY: sim test gen unit signoff sweep crossings clean
 
 #-- main job: the track-and-hold at one corner ----------------------
 sim:
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	@grep -h '^sample' build/signoff/sylhold.sim.function/spec/function/$(CORNER)/run.log
 
+#-- generated views -------------------------------------------------
+gen:
+	$(PYTHON) tools/fvf_break.py --out build/gen/ota_fvfbreak.spice
+
 #-- tests -----------------------------------------------------------
-test: unit signoff
+test: gen unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -31,6 +31,12 @@ xnext   outp outn clk vnext vss  nextstage
 .include benches/nominal.ic
 
 .control
+* start cm2 at its replica level
+tran 0.1n 1n
+let start = v(xdut.vbcm2)[0]
+alterparam cm2_start = $&start
+reset
+
 tran 0.2n 1300n 0 0.5n
 let supply_w = -v(vdd) * i(vdd)
 meas tran supply_avg avg supply_w from=300n to=1300n

@@ -37,6 +37,12 @@ xnext   outp outn clk vnext vss  nextstage
 .include benches/nominal.ic
 
 .control
+* start cm2 at its replica level
+tran 0.1n 1n
+let start = v(xdut.vbcm2)[0]
+alterparam cm2_start = $&start
+reset
+
 tran 0.1n 800n 0 0.05n
 let vout = v(outp) - v(outn)
 let t = time

@@ -19,15 +19,18 @@ xmsb    xb     yb     vss    vss  sg13_lv_nmos  w=2u    l=1u
 xmcb    vss    vclamp yb     vdd  sg13_lv_pmos  w=2.5u  l=0.5u
 
 *-- input pair -----------------------------------------------------
-* Each side is three stacked 1 um devices on one gate. A stack has
+* Each side is three stacked 0.75 um devices on one gate. A stack has
 * far more output resistance than one long device, whose halo
-* implants leave it no better than a 1 um one.
-xm1     o1p    inp    mp     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
-xm1m    mp     inp    mp2    vss  sg13_lv_nmos  w=120u  l=1u    ng=12
-xm1b    mp2    inp    xb     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
-xm2     o1n    inn    mn     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
-xm2m    mn     inn    mn2    vss  sg13_lv_nmos  w=120u  l=1u    ng=12
-xm2b    mn2    inn    xa     vss  sg13_lv_nmos  w=120u  l=1u    ng=12
+* implants leave it no better than a short one. The gate charge loads
+* the summing nodes twice over, because the cross-coupled source moves
+* against the gate, so the area is kept at half that of 1 um devices.
+* At 0.5 um the halo threshold starves the pair.
+xm1     o1p    inp    mp     vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
+xm1m    mp     inp    mp2    vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
+xm1b    mp2    inp    xb     vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
+xm2     o1n    inn    mn     vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
+xm2m    mn     inn    mn2    vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
+xm2b    mn2    inn    xa     vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
 
 *-- shunt taps and their pmos diodes -------------------------------
 * Tap a carries a fixed fraction of shunt a (bias plus the inn device)
@@ -44,10 +47,12 @@ xmdbc   gdb    vbpc   zdb    vdd  sg13_lv_pmos  w=12u   l=0.25u ng=2
 xmdb    zdb    gdb    vdd    vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=2
 
 *-- cascoded loads with trim part ----------------------------------
-xmlp    zp     gda    vdd    vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=2
+* The fixed part is sized against the smaller pair current, so the
+* trim keeps range at slow_hot.
+xmlp    zp     gda    vdd    vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2
 xmtp    zp     cm1    vdd    vdd  sg13_lv_pmos  w=7u    l=0.5u
 xmlpc   o1p    vbpc   zp     vdd  sg13_lv_pmos  w=16u   l=0.25u ng=2
-xmln    zn     gdb    vdd    vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=2
+xmln    zn     gdb    vdd    vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2
 xmtn    zn     cm1    vdd    vdd  sg13_lv_pmos  w=7u    l=0.5u
 xmlnc   o1n    vbpc   zn     vdd  sg13_lv_pmos  w=16u   l=0.25u ng=2
 
