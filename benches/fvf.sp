@@ -91,7 +91,9 @@ lpin2   lpin2 cm2   1e9
 * At the start of a hold the first-stage outputs are held by the
 * Miller capacitors while the pair current is far from its balance.
 * Pinning them keeps the pair of an offset point in saturation with
-* that current, where alone the open stage would rail.
+* that current, where alone the open stage would rail. The quiescent
+* point is pinned at its transient levels too, because its operating
+* point does not converge at fast_cold without them.
 vpin1p  pin1p 0     dc 0
 vpin1n  pin1n 0     dc 0
 rpin1p  pin1p lpin1p 1e15
@@ -174,13 +176,11 @@ alter rpinn resistance = 1
 alter rpin2 resistance = 1
 alter vpin1p dc = hold_o1p
 alter vpin1n dc = hold_o1n
+alter rpin1p resistance = 1
+alter rpin1n resistance = 1
 foreach offset 0 0.25 -0.1
   alter vpinp dc = hold_sump + $offset / 2
   alter vpinn dc = hold_sumn - $offset / 2
-  if $offset ne 0
-    alter rpin1p resistance = 1
-    alter rpin1n resistance = 1
-  end
   op
   let vgs_pair = v(sumn) - v(xdut.xcore.xota.xa)
   let ids_pair = @n.xdut.xcore.xota.xm2b.nsg13_lv_nmos[ids] * 1e6
