@@ -5,7 +5,7 @@ CONFIG  := signoff/sylhold.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: sim test gen unit signoff sweep crossings clean
+.PHONY: sim test gen unit signoff sweep crossings plots clean
 
 #-- main job: the track-and-hold at one corner ----------------------
 sim:
@@ -47,6 +47,12 @@ crossings:
 	        --at cm_offset=$$offset --samples 0 --out build/crossings/settle$$offset || true; \
 	    cp build/crossings/settle$$offset/spec/table.md doc/crossings/fast_hot_low.settle.cm$$offset.md; \
 	done
+
+# Datasheet curves, drawn from fresh settle and loop runs
+plots:
+	signoff sim $(CONFIG) settle loop --corner tt,slow_cold,slow_hot,fast_cold \
+	    --samples 0 -j 4 --out build/plots || true
+	$(PYTHON) tools/plots.py --runs build/plots/spec --out doc/img
 
 clean:
 	rm -rf build

@@ -149,6 +149,11 @@ let ti = (1 + iprobe) / (-iprobe)
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tmag = mag(t)
 let tph  = 180/pi * cph(t)
+
+* loop gain for the datasheet plot
+set wr_singlescale
+let tdb = db(tmag)
+wrdata loop_gain.txt tdb tph
 let ph_low = tph[0]
 let gain_low = db(tmag[0])
 echo "loop gain at 1 kHz $&gain_low dB, phase $&ph_low deg"

@@ -47,6 +47,10 @@ tran 0.1n 800n 0 0.05n
 let vout = v(outp) - v(outn)
 let t = time
 
+* waveform for the datasheet plot
+set wr_singlescale
+wrdata settle_wave.txt vout
+
 * Final values from the long holds, one for each sign
 meas tran final_pos find vout at=595n
 meas tran final_neg find vout at=795n

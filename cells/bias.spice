@@ -24,19 +24,20 @@ xmn0c   vbn    vbnc   na     vss  sg13_lv_nmos  w=2u    l=0.5u
 xmn0    na     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 
 *-- second-stage nmos replica --------------------------------------
-* The second-stage NMOS scaled by width to 1/24. The width was set
-* in simulation, because a narrow device is weaker per micron than
-* the 5.7 um fingers it stands for.
+* The second-stage NMOS scaled by width to 1/24, with the same tapered
+* lengths. The width was set in simulation, because a narrow device is
+* weaker per micron than the 5.7 um fingers it stands for.
 xmp2    pc     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
 xmp2c   vref1  vbpc   pc     vdd  sg13_lv_pmos  w=6u    l=0.5u
-xmr1    vref1  vref1  nr1    vss  sg13_lv_nmos  w=1.2u  l=0.25u
+xmr1    vref1  vref1  nr1    vss  sg13_lv_nmos  w=1.2u  l=0.45u
 xmr1m   nr1    vref1  nr1b   vss  sg13_lv_nmos  w=1.2u  l=0.25u
-xmr1b   nr1b   vref1  vss    vss  sg13_lv_nmos  w=1.2u  l=0.25u
+xmr1b   nr1b   vref1  vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u
 
 *-- second-stage pmos replica --------------------------------------
-xmr2    vbcm2  vbcm2  nr2    vdd  sg13_lv_pmos  w=3.84u l=0.25u
+* Tapered as the second-stage PMOS stack.
+xmr2    vbcm2  vbcm2  nr2    vdd  sg13_lv_pmos  w=3.84u l=0.45u
 xmr2m   nr2    vbcm2  nr2b   vdd  sg13_lv_pmos  w=3.84u l=0.25u
-xmr2b   nr2b   vbcm2  vdd    vdd  sg13_lv_pmos  w=3.84u l=0.25u
+xmr2b   nr2b   vbcm2  vdd    vdd  sg13_lv_pmos  w=3.84u l=0.13u
 xmn1c   vbcm2  vbnc   nb     vss  sg13_lv_nmos  w=2u    l=0.5u
 xmn1    nb     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 
