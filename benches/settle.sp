@@ -22,7 +22,7 @@ rclk    clks  clk   50
 *-- full-scale input, alternating in sign each period --------------
 * cm_offset moves the input common mode for the crossing runs
 .param cm_offset = 0
-.param vcm = {vdd/2 + cm_offset}
+.param vcm = {vdd/2+cm_offset}
 vdiff   diff  0     pwl(0 0.5 100n 0.5 100.1n -0.5 200n -0.5 200.1n 0.5 300n 0.5 300.1n -0.5
 +                         400n -0.5 400.1n 0.5 600n 0.5 600.1n -0.5)
 einp    srcp  0     vol='vcm + v(diff)/2'
