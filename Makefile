@@ -5,7 +5,7 @@ CONFIG  := signoff/sylhold.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: sim test gen unit signoff sweep crossings plots clean
+.PHONY: sim test setup gen unit signoff sweep crossings plots clean
 
 #-- main job: the track-and-hold at one corner ----------------------
 sim:
@@ -17,7 +17,10 @@ gen:
 	$(PYTHON) tools/fvf_break.py --out build/gen/ota_fvfbreak.spice
 
 #-- tests -----------------------------------------------------------
-test: gen unit signoff
+test: setup gen unit signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -39,8 +42,9 @@ crossings:
 	    at="--at temp=85 --at vdd=1.08"; [ $$corner = slow_cold ] && at=""; \
 	    signoff sim $(CONFIG) $$bench --corner $$corner $$at --samples 0 \
 	        --out build/crossings/$$corner.$$bench || true; \
+	    label=fast_hot_low; [ $$corner = slow_cold ] && label=slow_cold; \
 	    cp build/crossings/$$corner.$$bench/spec/table.md \
-	        doc/crossings/$$corner.$$bench.md; \
+	        doc/crossings/$$label.$$bench.md; \
 	done
 	set -e; for offset in -0.05 0.05; do \
 	    signoff sim $(CONFIG) settle --corner fast_cold --at temp=85 --at vdd=1.08 \
@@ -50,6 +54,7 @@ crossings:
 
 # Datasheet curves, drawn from fresh settle and loop runs
 plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) settle loop --corner tt,slow_cold,slow_hot,fast_cold \
 	    --samples 0 -j 4 --out build/plots || true
 	$(PYTHON) tools/plots.py --runs build/plots/spec --out doc/img

@@ -90,3 +90,61 @@ each one. No limit of the specification was eased.
        slow nodes, so three periods of warm-up serve, and the settle bench
        stays within eight periods.
      - CI run time printed by the CI script
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification, with no simulation,
+raised four more cases. Each was then run on the shortest testbench that
+shows it. The table below gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Case
+     - Outcome
+     - Action
+     - Covered by
+   * - 1
+     - A mismatch sample whose pair or FVF cell has collapsed holds a stuck or
+       clipped output. Compared only with its own long-hold value, it leaves
+       the 1 mV band early and counts as settled.
+     - fixed
+     - The settle bench takes a long-hold final value for each sign. Unless
+       the two span 1.0 V within 3 mV, settle_ok is 0 and settle_ns is the
+       whole hold. Offset cancels in the difference.
+     - settling, settling_yield
+   * - 2
+     - The next stage's conducting gate was left out of the 2 pF output load.
+       At the 15 pF of gate capacitance first budgeted it would add 7.5 pF per
+       output and push the second pole below the crossover.
+     - already handled
+     - Every testbench loads the outputs with the input gate's own design and
+       0.5 pF. That gate needs about 106 um2 of gate area and shows 0.65 to
+       1.16 pF when on (switch sweep), so the 7.5 pF of the case does not
+       arise. The loop, settling and noise rows are measured with it.
+     - phase_margin, settling, noise
+   * - 3
+     - The FVF window is narrowest with fast transistors at 85 C, where no
+       locked corner lies, and a 50 mV input common-mode error shifts the
+       FVF nodes throughout hold.
+     - held, still open (listed)
+     - Three rows of the project's configuration run ff at 85 C and 1.08 V:
+       the fvf margin, the DC gain, and settling at both input common-mode
+       limits. The fvf margin holds at 81 degrees. The gain reads 65.8 dB,
+       and with the input common mode 50 mV low the pair keeps only 89 mV of
+       drain-source voltage, so the held output falls 5.7 mV short of full
+       scale. Thirteen attempts are recorded, none without a loss at a locked
+       corner, and both rows stand in the open items.
+     - fvf_phase_margin_fast_hot_low, dc_gain_fast_hot_low,
+       settling_fast_hot_low
+   * - 4
+     - Nothing showed the stability of the switched-capacitor output
+       common-mode loop, which closes through cm2, the PMOS sources and the
+       outputs.
+     - fixed
+     - The cmloop bench also breaks the loop at cm2 in hold, with the
+       first-stage loop closed and real loads, and reports the worse margin.
+     - cm_phase_margin
