@@ -1,9 +1,11 @@
 *-----------------------------------------------------------------
 * switch_sweep.sp  on-resistance and capacitance of sampler switches
 *-----------------------------------------------------------------
-* Run in a folder that holds corner.lib and sampler.spice.
+* Run in a folder that holds corner.lib, sampler.spice and the core's
+* gates that tools/switch_sweep.py writes.
 .include corner.lib
 .include sampler.spice
+.include core_gates.spice
 
 *-----------------------------------------------------------------
 * Levels
@@ -26,6 +28,12 @@ xshort  x     rshort  vdd  0    vdd  0  sampler_short_gate
 ishort  0     rshort  dc 10u
 xtopg   top   rtop    0    vdd  sampler_top_gate
 itop    0     rtop    dc 10u
+xequal  x     requal  vdd  0    vdd  0  ota_equalizer_gate
+iequal  0     requal  dc 10u
+xrefr   x     rrefr   vdd  0    vdd  0  cmfb_refresh_gate
+irefr   0     rrefr   dc 10u
+xtrans  x     rtrans  vdd  0    vdd  0  cmfb_transfer_gate
+itrans  0     rtrans  dc 10u
 
 *-----------------------------------------------------------------
 * Input gate capacitance
@@ -46,8 +54,11 @@ dc vlevel -0.30 0.30 0.025
 let r_input = (v(rinput) - v(x)) / 10u
 let r_flip  = (v(rflip)  - v(x)) / 10u
 let r_short = (v(rshort) - v(x)) / 10u
+let r_equalizer = (v(requal) - v(x)) / 10u
+let r_refresh   = (v(rrefr)  - v(x)) / 10u
+let r_transfer  = (v(rtrans) - v(x)) / 10u
 let level   = v(x)
-wrdata switch_r.txt level r_input r_flip r_short
+wrdata switch_r.txt level r_input r_flip r_short r_equalizer r_refresh r_transfer
 
 dc vtop 0.65 0.95 0.025
 let r_top = (v(rtop) - v(top)) / 10u

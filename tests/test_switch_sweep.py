@@ -60,3 +60,20 @@ def test_empty_table_fails(tmp_path):
     path.write_text("level r_input\n")
     with pytest.raises(switch_sweep.SweepError):
         switch_sweep.read_table(str(path))
+
+
+#-- core gate sizes -------------------------------------------------
+def test_device_size_is_read_from_its_own_line():
+    path = os.path.join(CASES, "gate_cell.spice")
+    assert switch_sweep.device_size(path, "xmeqn") == "w=20u l=1u ng=2"
+    assert switch_sweep.device_size(path, "xmeqp") == "w=40u l=0.5u ng=1"
+
+
+def test_device_without_length_fails():
+    with pytest.raises(switch_sweep.SweepError):
+        switch_sweep.device_size(os.path.join(CASES, "gate_cell.spice"), "xmbad")
+
+
+def test_absent_device_fails():
+    with pytest.raises(switch_sweep.SweepError):
+        switch_sweep.device_size(os.path.join(CASES, "gate_cell.spice"), "xmnone")

@@ -29,14 +29,50 @@ SWITCHES = [
     ("input gate", "r_input", 0.30, 120.0, 60.0),
     ("flip gate",  "r_flip",  0.25, 700.0, None),
     ("output short", "r_short", 0.25, None, None),
+    ("equalizer", "r_equalizer", 0.25, None, None),
+    ("CMFB refresh", "r_refresh", 0.25, None, None),
+    ("CMFB transfer", "r_transfer", 0.25, None, None),
 ]
 TOP_LEVELS = (0.70, 0.80, 0.90)
 TOP_BUDGET = 300.0
 CAP_OFFSETS = ("-0.30", "-0.20", "-0.10", "0", "0.10", "0.20", "0.30")
 
 
+# switches of the core, typed out from the devices that carry them
+CORE_GATES = {
+    "ota_equalizer_gate": ("ota.spice", "xmeqn", "xmeqp"),
+    "cmfb_refresh_gate":  ("cmfb.spice", "xmatpn", "xmatpp"),
+    "cmfb_transfer_gate": ("cmfb.spice", "xmbtpn", "xmbtpp"),
+}
+
+
 class SweepError(Exception):
     pass
+
+
+def device_size(path, name):
+    """w, l and ng of one device line of a cell file, as written there."""
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower() == name:
+                sizes = dict(word.split("=", 1) for word in words if "=" in word)
+                if "w" not in sizes or "l" not in sizes:
+                    raise SweepError(f"{name} in {path} has no w or l")
+                return f"w={sizes['w']} l={sizes['l']} ng={sizes.get('ng', '1')}"
+    raise SweepError(f"no device {name} in {path}")
+
+
+def write_core_gates(path):
+    lines = ["* Written by tools/switch_sweep.py from the core's cells.", ""]
+    for gate, (cell, nmos, pmos) in CORE_GATES.items():
+        cell_path = os.path.join(ROOT, "cells", cell)
+        lines += [f".subckt {gate} a b on onb vdd vss",
+                  f"xn a on  b vss sg13_lv_nmos {device_size(cell_path, nmos)}",
+                  f"xp a onb b vdd sg13_lv_pmos {device_size(cell_path, pmos)}",
+                  f".ends {gate}", ""]
+    with open(path, "w") as out:
+        out.write("\n".join(lines))
 
 
 def write_folder(folder, corner, pdk_root):
@@ -62,6 +98,7 @@ def write_folder(folder, corner, pdk_root):
 
     shutil.copy(os.path.join(ROOT, "benches", "switch_sweep.sp"), folder)
     shutil.copy(os.path.join(ROOT, "cells", "sampler.spice"), folder)
+    write_core_gates(os.path.join(folder, "core_gates.spice"))
     for name in ("switch_r.txt", "switch_top.txt", "switch_c.txt"):
         path = os.path.join(folder, name)
         if os.path.exists(path):
@@ -188,7 +225,11 @@ def write_doc(path, results):
     add("## 1 Transmission gates")
     add("")
     add("The table below gives the resistance in ohm at the ends of the swing, at "
-        "mid-rail and at its largest, with the budget where one applies.")
+        "mid-rail and at its largest, with the budget where one applies. The "
+        "equalizer and the two CMFB gates are typed out from the device sizes in "
+        "cells/ota.spice and cells/cmfb.spice. Like the output short, they have a "
+        "budget in time (reset within 5 ns of track, refresh within one track "
+        "phase), which the function and settle testbenches cover.")
     add("")
     add("| Switch | Corner | Levels (V) | R low | R mid | R high | R max | Spread | Budget | Result |")
     add("|---|---|---|---|---|---|---|---|---|---|")

@@ -104,7 +104,8 @@ failed only on items listed in `signoff/pending`, which CI prints.
 
 Three longer runs are kept out of CI, and each records its results in doc/,
 misses included. `make sweep` reruns the switch resistance sweep that sized
-the sampler gates and rewrites `doc/switch_sweep.md`. `make crossings` runs
+the sampler gates, and also records the equalizer and the CMFB gates of the
+core, in `doc/switch_sweep.md`. `make crossings` runs
 the shortest testbenches at the crossings of the specified ranges and keeps
 their tables in `doc/crossings/`. `make plots` redraws the datasheet curves.
 
@@ -164,7 +165,8 @@ Two faults are planted by the sign-off in a copy of the project, each a patch
 in `tests/faults/`. One wires the Miller capacitors past their nulling
 resistors and must fail the phase-margin row. The other feeds the p2b driver
 from the p2 tap of the phase generator and must fail the typical function
-row. The unit tests in `tests/` cover the reduction of the switch sweep.
+row. The unit tests in `tests/` cover the reduction of the switch sweep and the
+reading of device sizes from the cells.
 
 ## 6 Repository
 

@@ -4,25 +4,40 @@ Each switch is swept on, with its NMOS body at vss and its PMOS body at vdd, acr
 
 ## 1 Transmission gates
 
-The table below gives the resistance in ohm at the ends of the swing, at mid-rail and at its largest, with the budget where one applies.
+The table below gives the resistance in ohm at the ends of the swing, at mid-rail and at its largest, with the budget where one applies. The equalizer and the two CMFB gates are typed out from the device sizes in cells/ota.spice and cells/cmfb.spice. Like the output short, they have a budget in time (reset within 5 ns of track, refresh within one track phase), which the function and settle testbenches cover.
 
 | Switch | Corner | Levels (V) | R low | R mid | R high | R max | Spread | Budget | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | input gate | tt | 0.30 to 0.90 | 17 | 37 | 64 | 70 | 8 | mid 120, spread 60 | pass |
 | flip gate | tt | 0.35 to 0.85 | 55 | 110 | 208 | 210 | 24 | max 700 | pass |
 | output short | tt | 0.35 to 0.85 | 130 | 244 | 410 | 413 | 31 |  |  |
+| equalizer | tt | 0.35 to 0.85 | 226 | 361 | 556 | 556 | 30 |  |  |
+| CMFB refresh | tt | 0.35 to 0.85 | 1390 | 2539 | 3196 | 3405 | 247 |  |  |
+| CMFB transfer | tt | 0.35 to 0.85 | 1390 | 2539 | 3196 | 3405 | 247 |  |  |
 | input gate | slow_cold | 0.24 to 0.84 | 16 | 81 | 73 | 174 | 37 | mid 120, spread 60 | pass |
 | flip gate | slow_cold | 0.29 to 0.79 | 55 | 245 | 264 | 523 | 85 | max 700 | pass |
 | output short | slow_cold | 0.29 to 0.79 | 126 | 495 | 526 | 972 | 169 |  |  |
+| equalizer | slow_cold | 0.29 to 0.79 | 197 | 540 | 703 | 945 | 91 |  |  |
+| CMFB refresh | slow_cold | 0.29 to 0.79 | 1397 | 6888 | 3574 | 7877 | 4402 |  |  |
+| CMFB transfer | slow_cold | 0.29 to 0.79 | 1397 | 6888 | 3574 | 7877 | 4402 |  |  |
 | input gate | slow_hot | 0.24 to 0.84 | 25 | 71 | 88 | 121 | 15 | mid 120, spread 60 | pass |
 | flip gate | slow_hot | 0.29 to 0.79 | 85 | 214 | 304 | 364 | 22 | max 700 | pass |
 | output short | slow_hot | 0.29 to 0.79 | 204 | 471 | 603 | 709 | 68 |  |  |
+| equalizer | slow_hot | 0.29 to 0.79 | 355 | 665 | 851 | 894 | 62 |  |  |
+| CMFB refresh | slow_hot | 0.29 to 0.79 | 2218 | 5188 | 4406 | 5975 | 1876 |  |  |
+| CMFB transfer | slow_hot | 0.29 to 0.79 | 2218 | 5188 | 4406 | 5975 | 1876 |  |  |
 | input gate | fast_cold | 0.36 to 0.96 | 11 | 20 | 44 | 44 | 8 | mid 120, spread 60 | pass |
 | flip gate | fast_cold | 0.41 to 0.91 | 35 | 59 | 126 | 126 | 22 | max 700 | pass |
 | output short | fast_cold | 0.41 to 0.91 | 82 | 131 | 249 | 249 | 35 |  |  |
+| equalizer | fast_cold | 0.41 to 0.91 | 138 | 194 | 330 | 330 | 40 |  |  |
+| CMFB refresh | fast_cold | 0.41 to 0.91 | 869 | 1328 | 2110 | 2110 | 162 |  |  |
+| CMFB transfer | fast_cold | 0.41 to 0.91 | 869 | 1328 | 2110 | 2110 | 162 |  |  |
 | input gate | fast_hot_low | 0.24 to 0.84 | 21 | 40 | 63 | 66 | 5 | mid 120, spread 60 | pass |
 | flip gate | fast_hot_low | 0.29 to 0.79 | 68 | 119 | 197 | 197 | 14 | max 700 | pass |
 | output short | fast_hot_low | 0.29 to 0.79 | 164 | 271 | 393 | 393 | 12 |  |  |
+| equalizer | fast_hot_low | 0.29 to 0.79 | 293 | 427 | 576 | 576 | 9 |  |  |
+| CMFB refresh | fast_hot_low | 0.29 to 0.79 | 1723 | 2716 | 3235 | 3328 | 237 |  |  |
+| CMFB transfer | fast_hot_low | 0.29 to 0.79 | 1723 | 2716 | 3235 | 3328 | 237 |  |  |
 
 ## 2 Top-plate gate
 
