@@ -32,19 +32,16 @@ signoff:
 sweep:
 	$(PYTHON) tools/switch_sweep.py --out doc/switch_sweep.md
 
-# Shortest benches at the crossings that the ranges allow. Each run
-# keeps its table in doc/crossings/, misses included.
-CROSSINGS := slow_cold:function slow_cold:fvf fast_cold:function fast_cold:fvf
+# Shortest benches at the crossing that no locked corner holds, fast
+# transistors at 85 C and 1.08 V. Each run keeps its table in
+# doc/crossings/, misses included.
+CROSSINGS := function fvf
 crossings:
 	mkdir -p doc/crossings
-	set -e; for case in $(CROSSINGS); do \
-	    corner=$${case%%:*}; bench=$${case##*:}; \
-	    at="--at temp=85 --at vdd=1.08"; [ $$corner = slow_cold ] && at=""; \
-	    signoff sim $(CONFIG) $$bench --corner $$corner $$at --samples 0 \
-	        --out build/crossings/$$corner.$$bench || true; \
-	    label=fast_hot_low; [ $$corner = slow_cold ] && label=slow_cold; \
-	    cp build/crossings/$$corner.$$bench/spec/table.md \
-	        doc/crossings/$$label.$$bench.md; \
+	set -e; for bench in $(CROSSINGS); do \
+	    signoff sim $(CONFIG) $$bench --corner fast_cold --at temp=85 --at vdd=1.08 \
+	        --samples 0 --out build/crossings/$$bench || true; \
+	    cp build/crossings/$$bench/spec/table.md doc/crossings/fast_hot_low.$$bench.md; \
 	done
 	set -e; for offset in -0.05 0.05; do \
 	    signoff sim $(CONFIG) settle --corner fast_cold --at temp=85 --at vdd=1.08 \
@@ -55,8 +52,7 @@ crossings:
 # Datasheet curves, drawn from fresh settle and loop runs
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim $(CONFIG) settle loop --corner tt,slow_cold,slow_hot,fast_cold \
-	    --samples 0 -j 4 --out build/plots || true
+	signoff sim $(CONFIG) settle loop --samples 0 -j 4 --out build/plots || true
 	$(PYTHON) tools/plots.py --runs build/plots/spec --out doc/img
 
 clean:
