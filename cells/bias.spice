@@ -24,20 +24,20 @@ xmn0c   vbn    vbnc   na     vss  sg13_lv_nmos  w=2u    l=0.5u
 xmn0    na     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 
 *-- second-stage nmos replica --------------------------------------
-* The second-stage NMOS scaled by width to 1/24, with the same tapered
-* lengths. The width was set in simulation, because a narrow device is
-* weaker per micron than the 5.7 um fingers it stands for.
+* The second-stage NMOS stack two high with its lengths. At 1.6 um
+* the replica sets about 260 uA in the second stage, a quarter less
+* than before, which leaves its stacks headroom for full scale.
 xmp2    pc     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
 xmp2c   vref1  vbpc   pc     vdd  sg13_lv_pmos  w=6u    l=0.5u
-xmr1    vref1  vref1  nr1    vss  sg13_lv_nmos  w=1.2u  l=0.45u
-xmr1m   nr1    vref1  nr1b   vss  sg13_lv_nmos  w=1.2u  l=0.25u
-xmr1b   nr1b   vref1  vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u
+xmr1    vref1  vref1  nr1    vss  sg13_lv_nmos  w=1.6u  l=0.45u
+xmr1b   nr1    vref1  vss    vss  sg13_lv_nmos  w=1.6u  l=0.13u
 
 *-- second-stage pmos replica --------------------------------------
-* Tapered as the second-stage PMOS stack.
-xmr2    vbcm2  vbcm2  nr2    vdd  sg13_lv_pmos  w=3.84u l=0.45u
-xmr2m   nr2    vbcm2  nr2b   vdd  sg13_lv_pmos  w=3.84u l=0.25u
-xmr2b   nr2b   vbcm2  vdd    vdd  sg13_lv_pmos  w=3.84u l=0.13u
+* Two high as the second-stage PMOS stack. The width puts the output
+* common mode on vocm at slow_hot, where a narrower replica left it
+* 20 to 45 mV low.
+xmr2    vbcm2  vbcm2  nr2    vdd  sg13_lv_pmos  w=4.4u  l=0.45u
+xmr2b   nr2    vbcm2  vdd    vdd  sg13_lv_pmos  w=4.4u  l=0.13u
 xmn1c   vbcm2  vbnc   nb     vss  sg13_lv_nmos  w=2u    l=0.5u
 xmn1    nb     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 
@@ -49,7 +49,9 @@ xmn1    nb     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 xmp3    pd     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
 xmp3c   vcmi   vbpc   pd     vdd  sg13_lv_pmos  w=6u    l=0.5u
 xmfr    vcmi   vcmi   xr     vss  sg13_lv_nmos  w=8u    l=1u
-xmxr    xr     xr     vss    vss  sg13_lv_nmos  w=3u    l=1u
+* The diode is wide so that the FVF nodes sit near 0.33 V at slow_hot
+* and the pair's top device keeps about 0.1 V of drain margin.
+xmxr    xr     xr     vss    vss  sg13_lv_nmos  w=6u    l=1u
 xccmi   vcmi   vss                cap_cmim      w=20u   l=20u
 
 *-- shunt clamp level ----------------------------------------------

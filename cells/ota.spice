@@ -19,20 +19,20 @@ xmsb    xb     yb     vss    vss  sg13_lv_nmos  w=2u    l=1u
 xmcb    vss    vclamp yb     vdd  sg13_lv_pmos  w=2.5u  l=0.5u
 
 *-- input pair -----------------------------------------------------
-* Each side is a stack of three devices on one gate. A stack has far
-* more output resistance than one long device, whose halo implants
-* leave it no better than a short one. The stack is tapered (1, 0.75
-* and 0.5 um from the drain), because only the top device sets the
-* output resistance and the lower ones run near triode. The gate charge
-* loads the summing nodes twice over, because the cross-coupled source
-* moves against the gate, so the total length is kept at 2.25 um. A
-* stack of 0.5 um devices alone lets the halo threshold starve the pair.
-xm1     o1p    inp    mp     vss  sg13_lv_nmos  w=100u  l=1u    ng=10
-xm1m    mp     inp    mp2    vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
-xm1b    mp2    inp    xb     vss  sg13_lv_nmos  w=100u  l=0.5u  ng=10
-xm2     o1n    inn    mn     vss  sg13_lv_nmos  w=100u  l=1u    ng=10
-xm2m    mn     inn    mn2    vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
-xm2b    mn2    inn    xa     vss  sg13_lv_nmos  w=100u  l=0.5u  ng=10
+* Each side is a stack of three devices on one gate, tapered 0.75, 0.5
+* and 0.35 um from the drain. The stack gives the output resistance
+* that one long device cannot, because its halo implants leave it no
+* better than a short one. The gate charge loads each summing node
+* about twice over, since the cross-coupled source moves against the
+* gate, so the total length is held to 1.6 um for a feedback factor
+* near 0.5. Narrowing the pair instead raises its gate drive and takes
+* the drain margin of the top device at slow_hot.
+xm1     o1p    inp    mp     vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
+xm1m    mp     inp    mp2    vss  sg13_lv_nmos  w=100u  l=0.5u  ng=10
+xm1b    mp2    inp    xb     vss  sg13_lv_nmos  w=100u  l=0.35u ng=10
+xm2     o1n    inn    mn     vss  sg13_lv_nmos  w=100u  l=0.75u ng=10
+xm2m    mn     inn    mn2    vss  sg13_lv_nmos  w=100u  l=0.5u  ng=10
+xm2b    mn2    inn    xa     vss  sg13_lv_nmos  w=100u  l=0.35u ng=10
 
 *-- shunt taps and their pmos diodes -------------------------------
 * Tap a carries a fixed fraction of shunt a (bias plus the inn device)
@@ -64,21 +64,18 @@ xmeqn   o1p    p1     o1n    vss  sg13_lv_nmos  w=20u   l=1u    ng=2
 xmeqp   o1p    p1b    o1n    vdd  sg13_lv_pmos  w=40u   l=1u    ng=4
 
 *-- second stage ---------------------------------------------------
-* Stacked three high and tapered for output resistance, as in the
-* input pair. The long top devices gain about 3 dB at slow_hot, where
-* the outputs leave the stacks little headroom.
+* Stacked two high: the long top device sets the output resistance and
+* the short bottom one adds its gain at little drop. A third device
+* left the low output of a full-scale hold with no headroom at slow_hot
+* (the nmos stack needs about 0.35 V), and the gain fell to 62 dB.
 xmn2p   outp   o1p    np2    vss  sg13_lv_nmos  w=28.5u l=0.45u ng=5
-xmn2pm  np2    o1p    np3    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
-xmn2pb  np3    o1p    vss    vss  sg13_lv_nmos  w=28.5u l=0.13u ng=5
+xmn2pb  np2    o1p    vss    vss  sg13_lv_nmos  w=28.5u l=0.13u ng=5
 xmp2p   outp   cm2    pp2    vdd  sg13_lv_pmos  w=120u  l=0.45u ng=15
-xmp2pm  pp2    cm2    pp3    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
-xmp2pb  pp3    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.13u ng=15
+xmp2pb  pp2    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.13u ng=15
 xmn2n   outn   o1n    nn2    vss  sg13_lv_nmos  w=28.5u l=0.45u ng=5
-xmn2nm  nn2    o1n    nn3    vss  sg13_lv_nmos  w=28.5u l=0.25u ng=5
-xmn2nb  nn3    o1n    vss    vss  sg13_lv_nmos  w=28.5u l=0.13u ng=5
+xmn2nb  nn2    o1n    vss    vss  sg13_lv_nmos  w=28.5u l=0.13u ng=5
 xmp2n   outn   cm2    pn2    vdd  sg13_lv_pmos  w=120u  l=0.45u ng=15
-xmp2nm  pn2    cm2    pn3    vdd  sg13_lv_pmos  w=120u  l=0.25u ng=15
-xmp2nb  pn3    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.13u ng=15
+xmp2nb  pn2    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.13u ng=15
 
 *-- miller compensation --------------------------------------------
 xrzp    o1p    rcp    vss         rppd          w=2u    l=8u
