@@ -2,37 +2,37 @@ sylhold cmloop: common-mode loop gains in hold, Tian probes at cm1 and cm2
 *-----------------------------------------------------------------
 * cmloop.sp  common-mode phase margins in hold
 *-----------------------------------------------------------------
-.include cells/wires.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include benches/sylhold_open.spice
 .include benches/nextstage.spice
 
 *-----------------------------------------------------------------
 * Core opened at cm1 and cm2
 *-----------------------------------------------------------------
-* Wired as the drawn core, except that cm1 is split into the trim
-* gates (cm1g) and the cmfb diode (cm1d), and cm2 into the output
-* pmos gates (cm2g) and the switched-capacitor node (cm2c).
-.subckt core_cmopen inp inn outp outn o1p o1n cm1g cm1d cm2g cm2c vref1 vbcm2 vocm
-+                   p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
-xota   inp inn outp outn o1p o1n cm1g cm2g p1 p1b
+* Both loops can only be opened inside the core, so this testbench
+* builds the core from the schematic ota and cmfb even once the core
+* is drawn. cm1 is split into the trim gates (port cm1) and the cmfb
+* diode (cm1d), cm2 into the output pmos gates (cm2g) and the
+* switched-capacitor node (port cm2). The probes sit in here too.
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
+xota   inp inn outp outn o1p o1n cm1 cm2g p1 p1b
 +      vbn vbnc vbp vbpc vclamp vcmi vdd vss                   ota
-xcmfb  o1p o1n cm1d outp outn cm2c vref1 vbcm2 vocm p1 p1b p2 p2b
+xcmfb  o1p o1n cm1d outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b
 +      vbn vbp vdd vss                                         cmfb
-.ends core_cmopen
 
-*-----------------------------------------------------------------
-* Track-and-hold with the opened core
-*-----------------------------------------------------------------
-.subckt sylhold_cmopen inp inn outp outn clk iref sump sumn cm1g cm1d cm2g cm2pin vdd vss
-* cm2 stays an inner net, so the start levels reach it by name
-vcm2   cm2 cm2pin dc 0
-
-xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
-xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
-xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
-xcore  sump sumn outp outn o1p o1n cm1g cm1d cm2g cm2 vref1 vbcm2 vocm
-+      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core_cmopen
-xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
-.ends sylhold_cmopen
+*-- tian probes ----------------------------------------------------
+vprb1  cm1   cm1d  dc 0 ac 0
+iprb1  0     cm1d  dc 0 ac 0
+vprb2  cm2g  cm2   dc 0 ac 0
+iprb2  0     cm2   dc 0 ac 0
+*-- estimated first-stage wire loads -------------------------------
+* The schematic view lacks the loads that the extraction gives the
+* drawn core, so the former estimate stands in.
+xo1p   o1p   vss  cparasitic  c=15f
+xo1n   o1n   vss  cparasitic  c=15f
+.ends core_open
 
 *-----------------------------------------------------------------
 * Bench
@@ -65,36 +65,39 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref sump sumn cm1g cm1d cm2g cm2c vdd vss  sylhold_cmopen
+xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
-*-- tian probes ----------------------------------------------------
-vprb1   cm1g  cm1d  dc 0 ac 0
-iprb1   0     cm1d  dc 0 ac 0
-vprb2   cm2g  cm2c  dc 0 ac 0
-iprb2   0     cm2c  dc 0 ac 0
-
 *-- pins for the floating hold nodes -------------------------------
+* cm2 is pinned by a servo on the output common mode, not at a fixed
+* level, because with cm2 fixed the output common mode has no loop at
+* dc and the operating point can land with the outputs at a rail.
 * The series resistors keep the pins out of the transient and are
 * lowered to 1 ohm for the operating point. The inductors hide the
-* pins from every ac frequency of interest.
+* pins from every ac frequency of interest. They start at 1 nH and
+* are raised to 1 GH after the transient, because at 1 GH their L/h
+* stands over thirty decades above the series conductance and the
+* transient stalls at vcmi or the bias node pd on a clock edge.
 vpinp   pinp  0     dc 0
 vpinn   pinn  0     dc 0
-vpin2   pin2  0     dc 0
+vref2   ref2  0     dc 0
+vrefo   refo  0     dc 0
+bpin2   pin2  0     v = v(ref2) + 10*((v(outp) + v(outn))/2 - v(refo))
 rpinp   pinp  lpinp 1e15
 rpinn   pinn  lpinn 1e15
 rpin2   pin2  lpin2 1e15
-lpinp   lpinp sump  1e9
-lpinn   lpinn sumn  1e9
-lpin2   lpin2 cm2g  1e9
+lpinp   lpinp sump  1n
+lpinn   lpinn sumn  1n
+lpin2   lpin2 cm2   1n
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
+.include benches/hold_levels.spice
 
 .control
-save v(sump) v(sumn) v(cm1g) v(cm1d) v(cm2g) v(cm2c) v(outp) v(outn)
-+    v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
-+    i(vprb1) i(vprb2)
+save v(sump) v(sumn) v(cm2) v(outp) v(outn) v(xdut.cm1) v(xdut.xcore.cm1d)
++    v(xdut.xcore.cm2g) v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
++    i(v.xdut.xcore.vprb1) i(v.xdut.xcore.vprb2)
 
 *-- transient into a long hold -------------------------------------
 tran 0.1n 1350n 0 0.2n
@@ -104,11 +107,11 @@ let last = length(time) - 1
 setplot const
 let hold_sump = tran1.v(sump)[tran1.last]
 let hold_sumn = tran1.v(sumn)[tran1.last]
-let hold_cm2  = tran1.v(cm2g)[tran1.last]
+let hold_cm2  = tran1.v(cm2)[tran1.last]
 let hold_xa   = tran1.v(xdut.xcore.xota.xa)[tran1.last]
 let hold_xb   = tran1.v(xdut.xcore.xota.xb)[tran1.last]
 let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
-let hold_cm1  = tran1.v(cm1d)[tran1.last]
+let hold_cm1  = tran1.v(xdut.xcore.cm1d)[tran1.last]
 setplot tran1
 echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 V"
 echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
@@ -116,17 +119,21 @@ echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_
 *-- operating point pinned at the hold levels ----------------------
 alter vpinp dc = hold_sump
 alter vpinn dc = hold_sumn
-alter vpin2 dc = hold_cm2
+alter vref2 dc = hold_cm2
+alter vrefo dc = hold_ocm
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
+alter lpinp inductance = 1e9
+alter lpinn inductance = 1e9
+alter lpin2 inductance = 1e9
 op
 let err_sump = abs(v(sump) - hold_sump)
 let err_sumn = abs(v(sumn) - hold_sumn)
 let err_xa   = abs(v(xdut.xcore.xota.xa) - hold_xa)
 let err_xb   = abs(v(xdut.xcore.xota.xb) - hold_xb)
 let err_ocm  = abs((v(outp) + v(outn))/2 - hold_ocm)
-let err_cm1  = abs(v(cm1d) - hold_cm1)
+let err_cm1  = abs(v(xdut.xcore.cm1d) - hold_cm1)
 echo "operating point error at sump $&err_sump V, sumn $&err_sumn V"
 echo "operating point error at the fvf nodes $&err_xa V and $&err_xb V"
 echo "operating point error of the output common mode $&err_ocm V, at cm1 $&err_cm1 V"
@@ -136,27 +143,27 @@ let op_bad = (op1.err_sump gt 0.01) + (op1.err_sumn gt 0.01) + (op1.err_xa gt 0.
 setplot op1
 
 *-- first-stage loop at cm1 ----------------------------------------
-alter @vprb1[acmag] = 1
+alter @v.xdut.xcore.vprb1[acmag] = 1
 ac dec 40 1k 10g
-let tv = -v(cm1d) / v(cm1g)
-alter @vprb1[acmag] = 0
-alter @iprb1[acmag] = 1
+let tv = -v(xdut.xcore.cm1d) / v(xdut.cm1)
+alter @v.xdut.xcore.vprb1[acmag] = 0
+alter @i.xdut.xcore.iprb1[acmag] = 1
 ac dec 40 1k 10g
-let ti = (1 + i(vprb1)) / (-i(vprb1))
-alter @iprb1[acmag] = 0
+let ti = (1 + i(v.xdut.xcore.vprb1)) / (-i(v.xdut.xcore.vprb1))
+alter @i.xdut.xcore.iprb1[acmag] = 0
 
 * Return ratio from the two injections (Middlebrook, Tian):
 * T = (Tv Ti - 1) / (Tv + Ti + 2)
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 
 *-- output loop at cm2 ---------------------------------------------
-alter @vprb2[acmag] = 1
+alter @v.xdut.xcore.vprb2[acmag] = 1
 ac dec 40 1k 10g
-let tv = -v(cm2c) / v(cm2g)
-alter @vprb2[acmag] = 0
-alter @iprb2[acmag] = 1
+let tv = -v(cm2) / v(xdut.xcore.cm2g)
+alter @v.xdut.xcore.vprb2[acmag] = 0
+alter @i.xdut.xcore.iprb2[acmag] = 1
 ac dec 40 1k 10g
-let ti = (1 + i(vprb2)) / (-i(vprb2))
+let ti = (1 + i(v.xdut.xcore.vprb2)) / (-i(v.xdut.xcore.vprb2))
 let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 
 *-- margins of both loops ------------------------------------------

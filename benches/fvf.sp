@@ -2,35 +2,35 @@ sylhold fvf: local loop of FVF cell a at three operating points, and hold-start 
 *-----------------------------------------------------------------
 * fvf.sp  FVF loop phase margin and hold-start recovery
 *-----------------------------------------------------------------
-.include cells/wires.spice
-.include benches/nextstage.spice
 .include benches/ota_fvfbreak.spice
+.include cells/cmfb.spice
+.include benches/sylhold_open.spice
+.include benches/nextstage.spice
 
 *-----------------------------------------------------------------
-* Track-and-hold with shunt gate a brought out
+* Core with shunt gate a brought out
 *-----------------------------------------------------------------
-* The OTA is the generated copy whose shunt a takes its gate from
-* ysa instead of the follower drain ya. Instance names follow the
-* top level, so the OTA nodes are xdut.xcore.xota.NODE as usual.
-.subckt core_fvfopen inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
-+                    p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa
+* The FVF loop can only be opened inside the OTA, so this testbench
+* builds the core from the schematic cmfb and the generated OTA copy
+* whose shunt a takes its gate from ysa instead of the follower drain
+* ya, even once the core is drawn. Instance names follow the core, so
+* the OTA nodes are xdut.xcore.xota.NODE as usual.
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2 p1 p1b
 +      vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa            ota_fvfbreak
 xcmfb  o1p o1n cm1 outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b
 +      vbn vbp vdd vss                                         cmfb
-.ends core_fvfopen
 
-.subckt sylhold_fvfopen inp inn outp outn clk iref sump sumn cm2pin o1p o1n ya ysa vdd vss
-* cm2 stays an inner net, so the start levels reach it by name
-vcm2   cm2 cm2pin dc 0
-
-xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
-xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
-xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
-xcore  sump sumn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
-+      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa  core_fvfopen
-xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
-.ends sylhold_fvfopen
+*-- tian probe at shunt gate a -------------------------------------
+vprb   ysa   ya    dc 0 ac 0
+iprb   0     ya    dc 0 ac 0
+*-- estimated first-stage wire loads -------------------------------
+* The schematic view lacks the loads that the extraction gives the
+* drawn core, so the former estimate stands in.
+xo1p   o1p   vss  cparasitic  c=15f
+xo1n   o1n   vss  cparasitic  c=15f
+.ends core_open
 
 *-----------------------------------------------------------------
 * Bench
@@ -66,26 +66,30 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref sump sumn cm2 o1p o1n ya ysa vdd vss  sylhold_fvfopen
+xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
-*-- tian probe at shunt gate a -------------------------------------
-vprb    ysa   ya    dc 0 ac 0
-iprb    0     ya    dc 0 ac 0
-
 *-- pins for the floating hold nodes -------------------------------
+* cm2 is pinned by a servo on the output common mode, not at a fixed
+* level, because with cm2 fixed the output common mode has no loop at
+* dc and the operating point can land with the outputs at a rail.
 * The series resistors keep the pins out of the transient and are
 * lowered to 1 ohm for the operating points. The inductors hide the
-* pins from every ac frequency of interest.
+* pins from every ac frequency of interest. They start at 1 nH and
+* are raised to 1 GH after the transient, because at 1 GH their L/h
+* stands over thirty decades above the series conductance and the
+* transient stalls at vcmi or the bias node pd on a clock edge.
 vpinp   pinp  0     dc 0
 vpinn   pinn  0     dc 0
-vpin2   pin2  0     dc 0
+vref2   ref2  0     dc 0
+vrefo   refo  0     dc 0
+bpin2   pin2  0     v = v(ref2) + 10*((v(outp) + v(outn))/2 - v(refo))
 rpinp   pinp  lpinp 1e15
 rpinn   pinn  lpinn 1e15
 rpin2   pin2  lpin2 1e15
-lpinp   lpinp sump  1e9
-lpinn   lpinn sumn  1e9
-lpin2   lpin2 cm2   1e9
+lpinp   lpinp sump  1n
+lpinn   lpinn sumn  1n
+lpin2   lpin2 cm2   1n
 
 *-- first-stage output pins for the offset points ------------------
 * At the start of a hold the first-stage outputs are held by the
@@ -98,8 +102,8 @@ vpin1p  pin1p 0     dc 0
 vpin1n  pin1n 0     dc 0
 rpin1p  pin1p lpin1p 1e15
 rpin1n  pin1n lpin1n 1e15
-lpin1p  lpin1p o1p  1e9
-lpin1n  lpin1n o1n  1e9
+lpin1p  lpin1p o1p  1n
+lpin1n  lpin1n o1n  1n
 
 *-- solver -------------------------------------------------------
 * At slow_cold the transient stalls on the track edge after the
@@ -108,10 +112,12 @@ lpin1n  lpin1n o1n  1e9
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
+.include benches/hold_levels.spice
 
 .control
-save v(sump) v(sumn) v(cm2) v(outp) v(outn) v(ya) v(ysa) v(o1p) v(o1n)
-+    v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb) i(vprb)
+save v(sump) v(sumn) v(cm2) v(outp) v(outn) v(o1p) v(o1n)
++    v(xdut.xcore.ya) v(xdut.xcore.ysa) v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
++    i(v.xdut.xcore.vprb)
 
 *-- transient: two full-scale hold starts, then a quiet hold -------
 tran 0.1n 1650n 0 0.2n
@@ -170,14 +176,20 @@ echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_
 * boosts it. Beyond about -0.15 V the shunt gate reaches its clamp
 * at tt and the cell leaves regulation, so the boosted point stays
 * at -0.1 V, where the pair carries near three times its current.
-alter vpin2 dc = hold_cm2
+alter vref2 dc = hold_cm2
+alter vrefo dc = hold_ocm
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
+alter lpinp inductance = 1e9
+alter lpinn inductance = 1e9
+alter lpin2 inductance = 1e9
 alter vpin1p dc = hold_o1p
 alter vpin1n dc = hold_o1n
 alter rpin1p resistance = 1
 alter rpin1n resistance = 1
+alter lpin1p inductance = 1e9
+alter lpin1n inductance = 1e9
 foreach offset 0 0.25 -0.1
   alter vpinp dc = hold_sump + $offset / 2
   alter vpinn dc = hold_sumn - $offset / 2
@@ -186,7 +198,7 @@ foreach offset 0 0.25 -0.1
   let ids_pair = @n.xdut.xcore.xota.xm2b.nsg13_lv_nmos[ids] * 1e6
   let ids_shunt = @n.xdut.xcore.xota.xmsa.nsg13_lv_nmos[ids] * 1e6
   let vnode = v(xdut.xcore.xota.xa)
-  let vgate = v(ya)
+  let vgate = v(xdut.xcore.ya)
   echo "offset $offset V: fvf node $&vnode V, shunt gate $&vgate V, pair vgs $&vgs_pair V"
   echo "offset $offset V: pair current $&ids_pair uA, shunt current $&ids_shunt uA"
   if $offset eq 0
@@ -206,15 +218,15 @@ foreach offset 0 0.25 -0.1
     setplot $opplot
   end
 
-  alter @vprb[acmag] = 1
+  alter @v.xdut.xcore.vprb[acmag] = 1
   ac dec 40 1k 100g
-  let tv = -v(ya) / v(ysa)
+  let tv = -v(xdut.xcore.ya) / v(xdut.xcore.ysa)
   set acv = $curplot
-  alter @vprb[acmag] = 0
-  alter @iprb[acmag] = 1
+  alter @v.xdut.xcore.vprb[acmag] = 0
+  alter @i.xdut.xcore.iprb[acmag] = 1
   ac dec 40 1k 100g
-  alter @iprb[acmag] = 0
-  let ti = (1 + i(vprb)) / (-i(vprb))
+  alter @i.xdut.xcore.iprb[acmag] = 0
+  let ti = (1 + i(v.xdut.xcore.vprb)) / (-i(v.xdut.xcore.vprb))
 
   * Return ratio from the two injections (Middlebrook, Tian):
   * T = (Tv Ti - 1) / (Tv + Ti + 2)

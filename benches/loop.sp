@@ -1,28 +1,21 @@
 sylhold loop: differential loop gain in hold, Tian probes at the summing nodes
 *-----------------------------------------------------------------
-* loop.sp  differential phase margin in hold
+* loop.sp  differential phase margin and feedback factor in hold
 *-----------------------------------------------------------------
 .include cells/core.spice
-.include cells/wires.spice
+.include benches/sylhold_open.spice
 .include benches/nextstage.spice
 
 *-----------------------------------------------------------------
-* Track-and-hold opened at the summing nodes
+* Core
 *-----------------------------------------------------------------
-* The blocks are wired as in the top level, but each summing node is
-* split into its capacitor side (sumpc, sumnc) and its amplifier side
-* (sump, sumn), so that a probe can sit between them.
-.subckt sylhold_open inp inn outp outn clk iref sump sumpc sumn sumnc cm2pin vdd vss
-* cm2 stays an inner net, so the start levels reach it by name
-vcm2   cm2 cm2pin dc 0
-
-xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
-xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
-xsamp  inp inn sumpc sumnc outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
-xcore  sump sumn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
+* The loop opens at the summing nodes, outside the core, so the core
+* stays whole and takes its drawn view once that is listed.
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
+xcore  inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
 +      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
-xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
-.ends sylhold_open
+.ends core_open
 
 *-----------------------------------------------------------------
 * Bench
@@ -55,7 +48,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref sump sumpc sumn sumnc cm2 vdd vss  sylhold_open
+xdut    inp inn outp outn clk iref vdd vss sump sumpc sumn sumnc cm2 o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 *-- tian probes, injecting with opposite signs ----------------------
@@ -65,26 +58,34 @@ iprbp   0     sumpc  dc 0 ac 0
 iprbn   0     sumnc  dc 0 ac 0
 
 *-- pins for the floating hold nodes -------------------------------
+* cm2 is pinned by a servo on the output common mode, not at a fixed
+* level, because with cm2 fixed the output common mode has no loop at
+* dc and the operating point can land with the outputs at a rail.
 * The series resistors keep the pins out of the transient and are
 * lowered to 1 ohm for the operating point. The inductors hide the
-* pins from every ac frequency of interest.
+* pins from every ac frequency of interest. They start at 1 nH and
+* are raised to 1 GH after the transient, because at 1 GH their L/h
+* stands over thirty decades above the series conductance and the
+* transient stalls at vcmi or the bias node pd on a clock edge.
 vpinp   pinp  0     dc 0
 vpinn   pinn  0     dc 0
-vpin2   pin2  0     dc 0
+vref2   ref2  0     dc 0
+vrefo   refo  0     dc 0
+bpin2   pin2  0     v = v(ref2) + 10*((v(outp) + v(outn))/2 - v(refo))
 rpinp   pinp  lpinp 1e15
 rpinn   pinn  lpinn 1e15
 rpin2   pin2  lpin2 1e15
-lpinp   lpinp sump  1e9
-lpinn   lpinn sumn  1e9
-lpin2   lpin2 cm2   1e9
+lpinp   lpinp sump  1n
+lpinn   lpinn sumn  1n
+lpin2   lpin2 cm2   1n
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
+.include benches/hold_levels.spice
 
 .control
 save v(sump) v(sumn) v(sumpc) v(sumnc) v(cm2) v(outp) v(outn)
-+    v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
-+    i(vprbp) i(vprbn)
++    v(o1p) v(o1n) v(xdut.cm1) i(vprbp) i(vprbn) i(vdd)
 
 *-- transient into a long hold -------------------------------------
 tran 0.1n 1350n 0 0.2n
@@ -95,35 +96,43 @@ setplot const
 let hold_sump = tran1.v(sump)[tran1.last]
 let hold_sumn = tran1.v(sumn)[tran1.last]
 let hold_cm2  = tran1.v(cm2)[tran1.last]
-let hold_xa   = tran1.v(xdut.xcore.xota.xa)[tran1.last]
-let hold_xb   = tran1.v(xdut.xcore.xota.xb)[tran1.last]
+let hold_cm1  = tran1.v(xdut.cm1)[tran1.last]
+let hold_o1cm = (tran1.v(o1p)[tran1.last] + tran1.v(o1n)[tran1.last]) / 2
 let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
 let hold_od   = tran1.v(outp)[tran1.last] - tran1.v(outn)[tran1.last]
+let hold_idd  = -tran1.i(vdd)[tran1.last]
 setplot tran1
-echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm2 $&hold_cm2 V"
-echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 V"
+echo "hold levels: first-stage common mode $&hold_o1cm V, output common mode $&hold_ocm V"
+echo "hold levels: supply current $&hold_idd A"
 
 *-- operating point pinned at the hold levels ----------------------
 alter vpinp dc = hold_sump
 alter vpinn dc = hold_sumn
-alter vpin2 dc = hold_cm2
+alter vref2 dc = hold_cm2
+alter vrefo dc = hold_ocm
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
+alter lpinp inductance = 1e9
+alter lpinn inductance = 1e9
+alter lpin2 inductance = 1e9
 op
 let err_sump = abs(v(sump) - hold_sump)
 let err_sumn = abs(v(sumn) - hold_sumn)
-let err_xa   = abs(v(xdut.xcore.xota.xa) - hold_xa)
-let err_xb   = abs(v(xdut.xcore.xota.xb) - hold_xb)
+let err_cm1  = abs(v(xdut.cm1) - hold_cm1)
+let err_o1cm = abs((v(o1p) + v(o1n))/2 - hold_o1cm)
 let err_ocm  = abs((v(outp) + v(outn))/2 - hold_ocm)
 let err_od   = v(outp) - v(outn) - hold_od
+let err_idd  = -i(vdd)/hold_idd - 1
 echo "operating point error at sump $&err_sump V, sumn $&err_sumn V"
-echo "operating point error at the fvf nodes $&err_xa V and $&err_xb V"
+echo "operating point error at cm1 $&err_cm1 V, of the first-stage common mode $&err_o1cm V"
 echo "operating point error of the output common mode $&err_ocm V"
 echo "operating point error of the differential output $&err_od V"
+echo "operating point error of the supply current $&err_idd"
 setplot const
-let op_bad = (op1.err_sump gt 0.01) + (op1.err_sumn gt 0.01) + (op1.err_xa gt 0.01)
-+          + (op1.err_xb gt 0.01) + (op1.err_ocm gt 0.01)
+let op_bad = (op1.err_sump gt 0.01) + (op1.err_sumn gt 0.01) + (op1.err_cm1 gt 0.01)
++          + (op1.err_o1cm gt 0.01) + (op1.err_ocm gt 0.01) + (abs(op1.err_idd) gt 0.01)
 setplot op1
 
 *-- voltage injection ----------------------------------------------
@@ -132,6 +141,7 @@ alter @vprbn[acmag] = 0.5
 alter @vprbn[acphase] = 180
 ac dec 40 1k 10g
 let tv = -(v(sumpc) - v(sumnc)) / (v(sump) - v(sumn))
+let av = (v(outp) - v(outn)) / (v(sump) - v(sumn))
 
 *-- current injection ----------------------------------------------
 alter @vprbp[acmag] = 0
@@ -158,9 +168,29 @@ let ph_low = tph[0]
 let gain_low = db(tmag[0])
 echo "loop gain at 1 kHz $&gain_low dB, phase $&ph_low deg"
 
+*-- feedback factor ------------------------------------------------
+* beta = |T| / |A| at 1 MHz, where A is the differential gain from the
+* amplifier side of the summing nodes to the outputs under the voltage
+* injection. Below a few hundred kHz the conductance at the floating
+* hold nodes pulls the ratio down, and near the crossing the OTA's own
+* poles lift it. 1 MHz lies in the flat part between.
+let freq = real(frequency)
+let ratio = tmag / mag(ac1.av)
+let f_beta = 1e6
+let kb = 0
+while freq[kb+1] le f_beta
+  let kb = kb + 1
+end
+let x = ln(f_beta/freq[kb]) / ln(freq[kb+1]/freq[kb])
+let beta = ratio[kb] + x*(ratio[kb+1] - ratio[kb])
+let beta_lo = ratio[kb-12]
+let beta_hi = ratio[kb+12]
+let f_lo = freq[kb-12] / 1e6
+let f_hi = freq[kb+12] / 1e6
+echo "feedback factor $&beta at 1 MHz, $&beta_lo at $&f_lo MHz, $&beta_hi at $&f_hi MHz"
+
 * Crossings found by hand, interpolated in log frequency, so that
 * no measure line prints a stray figure.
-let freq = real(frequency)
 let ltmag = ln(tmag)
 let n = length(freq)
 let ugf = -1
@@ -191,8 +221,9 @@ while k lt n - 1
 end
 
 if op_bad gt 0
-  echo "operating point is more than 10 mV from the hold levels, no figure"
+  echo "operating point is more than 10 mV or 1 % of supply current from the hold levels, no figure"
 else
+  echo "beta = $&beta"
   if ugf lt 0
     echo "loop gain never falls through 1, no figure"
   else

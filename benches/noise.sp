@@ -3,23 +3,20 @@ sylhold noise: integrated output noise in hold plus sampled kT/C
 * noise.sp  differential output noise in hold
 *-----------------------------------------------------------------
 .include cells/core.spice
-.include cells/wires.spice
+.include benches/sylhold_open.spice
 .include benches/nextstage.spice
 
 *-----------------------------------------------------------------
-* Track-and-hold with the floating hold nodes brought out
+* Core
 *-----------------------------------------------------------------
-.subckt sylhold_pins inp inn outp outn clk iref sump sumn cm2pin vdd vss
-* cm2 stays an inner net, so the start levels reach it by name
-vcm2   cm2 cm2pin dc 0
-
-xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
-xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
-xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
-xcore  sump sumn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
+* The feedback factor is probed at the summing nodes, outside the
+* core, so the core stays whole and takes its drawn view once that is
+* listed.
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
+xcore  inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
 +      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
-xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
-.ends sylhold_pins
+.ends core_open
 
 *-----------------------------------------------------------------
 * Bench
@@ -52,28 +49,43 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref sump sumn cm2 vdd vss  sylhold_pins
+xdut    inp inn outp outn clk iref vdd vss sump sumpc sumn sumnc cm2 o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
+*-- tian probes for the feedback factor, off during .noise ----------
+vprbp   sump  sumpc  dc 0 ac 0
+vprbn   sumn  sumnc  dc 0 ac 0
+iprbp   0     sumpc  dc 0 ac 0
+iprbn   0     sumnc  dc 0 ac 0
+
 *-- pins for the floating hold nodes -------------------------------
+* cm2 is pinned by a servo on the output common mode, not at a fixed
+* level, because with cm2 fixed the output common mode has no loop at
+* dc and the operating point can land with the outputs at a rail.
 * The series resistors keep the pins out of the transient and are
 * lowered to 1 ohm for the operating point. The inductors hide the
-* pins from every noise frequency.
+* pins from every noise frequency. They start at 1 nH and
+* are raised to 1 GH after the transient, because at 1 GH their L/h
+* stands over thirty decades above the series conductance and the
+* transient stalls at vcmi or the bias node pd on a clock edge.
 vpinp   pinp  0     dc 0
 vpinn   pinn  0     dc 0
-vpin2   pin2  0     dc 0
+vref2   ref2  0     dc 0
+vrefo   refo  0     dc 0
+bpin2   pin2  0     v = v(ref2) + 10*((v(outp) + v(outn))/2 - v(refo))
 rpinp   pinp  lpinp 1e15
 rpinn   pinn  lpinn 1e15
 rpin2   pin2  lpin2 1e15
-lpinp   lpinp sump  1e9
-lpinn   lpinn sumn  1e9
-lpin2   lpin2 cm2   1e9
+lpinp   lpinp sump  1n
+lpinn   lpinn sumn  1n
+lpin2   lpin2 cm2   1n
 
 *-- temperature of the run, for kT/C ------------------------------
 btemp   tcelsius 0  v=temper
 
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
+.include benches/hold_levels.spice
 
 .control
 echo "estimate only: ngspice has no periodic noise analysis, so the hold circuit is taken as time-invariant"
@@ -87,92 +99,131 @@ setplot const
 let hold_sump = tran1.v(sump)[tran1.last]
 let hold_sumn = tran1.v(sumn)[tran1.last]
 let hold_cm2  = tran1.v(cm2)[tran1.last]
-let hold_xa   = tran1.v(xdut.xcore.xota.xa)[tran1.last]
-let hold_xb   = tran1.v(xdut.xcore.xota.xb)[tran1.last]
+let hold_cm1  = tran1.v(xdut.cm1)[tran1.last]
+let hold_o1cm = (tran1.v(o1p)[tran1.last] + tran1.v(o1n)[tran1.last]) / 2
 let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
+let hold_idd  = -tran1.i(vdd)[tran1.last]
 setplot tran1
-echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm2 $&hold_cm2 V"
-echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 V"
+echo "hold levels: first-stage common mode $&hold_o1cm V, output common mode $&hold_ocm V"
+echo "hold levels: supply current $&hold_idd A"
 
 *-- operating point pinned at the hold levels ----------------------
 alter vpinp dc = hold_sump
 alter vpinn dc = hold_sumn
-alter vpin2 dc = hold_cm2
+alter vref2 dc = hold_cm2
+alter vrefo dc = hold_ocm
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
+alter lpinp inductance = 1e9
+alter lpinn inductance = 1e9
+alter lpin2 inductance = 1e9
 op
 let err_sump = abs(v(sump) - hold_sump)
 let err_sumn = abs(v(sumn) - hold_sumn)
-let err_xa   = abs(v(xdut.xcore.xota.xa) - hold_xa)
-let err_xb   = abs(v(xdut.xcore.xota.xb) - hold_xb)
+let err_cm1  = abs(v(xdut.cm1) - hold_cm1)
+let err_o1cm = abs((v(o1p) + v(o1n))/2 - hold_o1cm)
 let err_ocm  = abs((v(outp) + v(outn))/2 - hold_ocm)
+let err_idd  = -i(vdd)/hold_idd - 1
+let kelvin = v(tcelsius) + 273.15
 echo "operating point error at sump $&err_sump V, sumn $&err_sumn V"
-echo "operating point error at the fvf nodes $&err_xa V and $&err_xb V"
+echo "operating point error at cm1 $&err_cm1 V, of the first-stage common mode $&err_o1cm V"
 echo "operating point error of the output common mode $&err_ocm V"
+echo "operating point error of the supply current $&err_idd"
+setplot const
+let op_bad = (op1.err_sump gt 0.01) + (op1.err_sumn gt 0.01) + (op1.err_cm1 gt 0.01)
++          + (op1.err_o1cm gt 0.01) + (op1.err_ocm gt 0.01) + (abs(op1.err_idd) gt 0.01)
+let kelvin = op1.kelvin
+setplot op1
+
+*-- feedback factor ------------------------------------------------
+* Measured as in the loop testbench, beta = |T| / |A| at 1 MHz, where
+* A is the differential gain from the amplifier side of the summing
+* nodes to the outputs under the voltage injection.
+alter @vinp[acmag] = 0
+alter @vprbp[acmag] = 0.5
+alter @vprbn[acmag] = 0.5
+alter @vprbn[acphase] = 180
+ac lin 1 1meg 1meg
+let tv = -(v(sumpc) - v(sumnc)) / (v(sump) - v(sumn))
+let av = (v(outp) - v(outn)) / (v(sump) - v(sumn))
+
+alter @vprbp[acmag] = 0
+alter @vprbn[acmag] = 0
+alter @iprbp[acmag] = 0.5
+alter @iprbn[acmag] = 0.5
+alter @iprbn[acphase] = 180
+ac lin 1 1meg 1meg
+let iprobe = i(vprbp) - i(vprbn)
+let ti = (1 + iprobe) / (-iprobe)
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let beta = mag(t) / mag(ac1.av)
+echo "feedback factor $&beta at 1 MHz"
+
+alter @iprbp[acmag] = 0
+alter @iprbn[acmag] = 0
+alter @vinp[acmag] = 1
 
 *-- sampled kT/C ---------------------------------------------------
 * Track samples the charge noise kT (Cs + Cp) on each summing node,
 * and hold moves that charge onto Cs, so the differential output
-* carries 2 kT (Cs + Cp) / Cs^2 = 2 kT / (beta Cs). Cp is the wire
-* load, the gate capacitance of the pair and follower on that input
-* and the drain capacitance of the top-plate switch, taken at this
-* operating point.
+* carries 2 kT (Cs + Cp) / Cs^2 = 2 kT / (beta Cs). beta is the loop's
+* own, because the pair's source moves against its gate and no sum of
+* device capacitances holds that.
+setplot const
+let beta = ac2.beta
 let cs = @c.xdut.xsamp.xcsn.c1[capacitance]
-let cwire = @c.xdut.xwire.xsump.c1[capacitance]
-let cgate = @n.xdut.xcore.xota.xm1.nsg13_lv_nmos[cgg] + @n.xdut.xcore.xota.xm1b.nsg13_lv_nmos[cgg]
-+         + @n.xdut.xcore.xota.xmfa.nsg13_lv_nmos[cgg]
-let ctop = @n.xdut.xsamp.xtopn.xp.nsg13_lv_pmos[cdd]
-let cp = cwire + cgate + ctop
-let beta = cs / (cs + cp)
-let kelvin = v(tcelsius) + 273.15
 let ktc = sqrt(2 * 1.380649e-23 * kelvin / (beta * cs))
 let cs_pf = cs * 1e12
-let cp_pf = cp * 1e12
 let ktc_uv = ktc * 1e6
-echo "Cs $&cs_pf pF, Cp $&cp_pf pF, feedback factor $&beta, sampled kT/C $&ktc_uv uV rms"
-
-setplot const
-let op_bad = (op1.err_sump gt 0.01) + (op1.err_sumn gt 0.01) + (op1.err_xa gt 0.01)
-+          + (op1.err_xb gt 0.01) + (op1.err_ocm gt 0.01)
-let ktc = op1.ktc
-setplot op1
+echo "Cs $&cs_pf pF, feedback factor $&beta, sampled kT/C $&ktc_uv uV rms"
 
 *-- noise of the hold circuit --------------------------------------
+* Keep the default sparse solver, because KLU breaks .noise. The
+* integrated totals land in the last plot, whose number follows the
+* ac runs, so the current plot is read rather than a named one.
 noise v(outp,outn) vinp dec 20 1k 10g 1
-setplot noise2
 let vn_ota = onoise_total
 
 *-- contributions by group -----------------------------------------
 * The per-source totals carry dots, spaces and repeated names, so
 * they are written out and summed by instance path with sed. Lines
 * naming a device alone are skipped, because the OSDI models list
-* their own sources under the device as well.
+* their own sources under the device as well. The core's resistors
+* are its nulling resistors, found by kind, so that group holds on
+* the drawn core too. The stage groups need the OTA's instance names,
+* which only the schematic keeps, so on the drawn core every core
+* transistor falls in the rest of the core and the stages read zero.
 print all > noise_totals.txt
 echo "noise groups" > noise_groups.sp
 echo ".control" >> noise_groups.sp
 echo "let first = 0" >> noise_groups.sp
 echo "let second = 0" >> noise_groups.sp
 echo "let nulling = 0" >> noise_groups.sp
+echo "let core = 0" >> noise_groups.sp
 echo "let other = 0" >> noise_groups.sp
-shell sh -c "sed -E -n -e 's/^onoise_total_n[.]xdut[.]xcore[.]xota[.]xrz[^=]*[.]nr1_[^=]* = (.*)/let nulling = nulling + (\\1)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.]xota[.]xm[np]2[^=]*[.]nsg13_lv_[np]mos_[^=]* = (.*)/let second = second + (\\1)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.]xota[.][^=]*[.]n(sg13_lv_[np]mos|r1)_[^=]* = (.*)/let first = first + (\\2)^2/p' -e 's/^onoise_total_n[.]x(dut|next)[.][^=]*[.]n(sg13_lv_[np]mos|r1)_[^=]* = (.*)/let other = other + (\\3)^2/p' noise_totals.txt >> noise_groups.sp"
+shell sh -c "sed -E -n -e 's/^onoise_total_n[.]xdut[.]xcore[.][^=]*[.]nr1_[^=]* = (.*)/let nulling = nulling + (\\1)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.]([^=]*[.])?xota[.]xm[np]2[^=]*[.]nsg13_lv_[np]mos_[^=]* = (.*)/let second = second + (\\2)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.]([^=]*[.])?xota[.][^=]*[.]nsg13_lv_[np]mos_[^=]* = (.*)/let first = first + (\\2)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.][^=]*[.]nsg13_lv_[np]mos_[^=]* = (.*)/let core = core + (\\1)^2/p' -e 's/^onoise_total_n[.]x(dut|next)[.][^=]*[.]n(sg13_lv_[np]mos|r1)_[^=]* = (.*)/let other = other + (\\3)^2/p' noise_totals.txt >> noise_groups.sp"
 echo ".endc" >> noise_groups.sp
 source noise_groups.sp
 
 *-- total and shares ----------------------------------------------
-let vn_groups = sqrt(first + second + nulling + other)
+let vn_groups = sqrt(first + second + nulling + core + other)
 let vn_bench = sqrt(abs(vn_ota^2 - vn_groups^2))
+let ktc = const.ktc
 let total = sqrt(vn_ota^2 + ktc^2)
 let var = total^2
 let share_ktc     = 100 * ktc^2 / var
 let share_first   = 100 * first / var
 let share_second  = 100 * second / var
 let share_nulling = 100 * nulling / var
+let share_core    = 100 * core / var
 let share_other   = 100 * other / var
 let uv_ota     = vn_ota * 1e6
 let uv_first   = sqrt(first) * 1e6
 let uv_second  = sqrt(second) * 1e6
 let uv_nulling = sqrt(nulling) * 1e6
+let uv_core    = sqrt(core) * 1e6
 let uv_other   = sqrt(other) * 1e6
 let uv_bench   = vn_bench * 1e6
 echo "hold circuit noise from 1 kHz to 10 GHz: $&uv_ota uV rms"
@@ -180,17 +231,24 @@ echo "share of the variance: sampled kT/C $&share_ktc %"
 echo "share of the variance: first stage $&uv_first uV, $&share_first %"
 echo "share of the variance: second stage $&uv_second uV, $&share_second %"
 echo "share of the variance: nulling resistors $&uv_nulling uV, $&share_nulling %"
-echo "share of the variance: switches, cmfb and bias $&uv_other uV, $&share_other %"
+echo "share of the variance: rest of the core (cmfb on the schematic) $&uv_core uV, $&share_core %"
+echo "share of the variance: switches, bias and phases $&uv_other uV, $&share_other %"
 echo "not in any group (bench elements): $&uv_bench uV"
 
-if op_bad gt 0
-  echo "operating point is more than 10 mV from the hold levels, no figure"
+if const.op_bad gt 0
+  echo "operating point is more than 10 mV or 1 % of supply current from the hold levels, no figure"
 else
   if nulling eq 0
     echo "the nulling resistors make no noise, no figure"
   else
-    let noise_uv = total * 1e6
-    echo "noise_uv = $&noise_uv"
+    if (const.beta le 0) or (const.beta ge 1)
+      echo "feedback factor outside 0 to 1, no figure"
+    else
+      let beta = const.beta
+      let noise_uv = total * 1e6
+      echo "beta = $&beta"
+      echo "noise_uv = $&noise_uv"
+    end
   end
 end
 .endc
