@@ -1,4 +1,0 @@
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Settling to 1 mV after a 1.0 Vpp differential step | at most 40 | 29.6 | ns | fast_cold cm_offset=0.05 temp=85.0 vdd=1.08 | 29.6 | 29.6 | met on the schematic |
-| Settling to 1 mV, ff at 85 C and 1.08 V, input common mode 50 mV off | at most 40 | 29.6 | ns | fast_cold cm_offset=0.05 temp=85.0 vdd=1.08 | 29.6 | 29.6 | met on the schematic |

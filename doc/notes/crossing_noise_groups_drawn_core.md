@@ -1,0 +1,11 @@
+# Noise shares of the drawn core fall into one group
+
+With the drawn core simulated from its extraction, the noise testbench gives 0 uV to the first and second stages and puts 150 uV, half of the variance at ss_bcs_hot, under "rest of the core (cmfb on the schematic)" (`make crossings`, and `signoff sim signoff/sylhold.toml noise --corner slow_hot,tt --samples 0`). The total is not affected. Only the split is.
+
+## Cause
+
+The groups are formed from the device names of the schematic, and the extraction renumbers the devices of the core, so none of its transistors matches the names of the first and second stages.
+
+## Fix
+
+The testbench should group the core's devices by the extracted netlist's own names, or by the nets they touch, and say so in the label of the remainder group. Until then the stage shares can be read only from a run with --schematic.
