@@ -1,11 +1,12 @@
 #------------------------------------------------------------------
 # Makefile  sylhold simulation, sweeps and sign-off
 #------------------------------------------------------------------
-CONFIG  := signoff/sylhold.toml
-CORNER  ?= tt
-PYTHON  ?= python3
+CONFIG     := signoff/sylhold.toml
+CORNER     ?= tt
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: sim test setup gen unit signoff sweep crossings plots clean
+.PHONY: sim test setup gen layout unit rules signoff results sweep crossings plots clean
 
 #-- main job: the track-and-hold at one corner ----------------------
 sim:
@@ -15,39 +16,71 @@ sim:
 #-- generated views -------------------------------------------------
 gen:
 	$(PYTHON) tools/fvf_break.py --out build/gen/ota_fvfbreak.spice
+	$(PYTHON) tools/open_top.py --out build/gen/sylhold_open.spice
+
+#-- drawn core ------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/core.py --out build/gds/core.gds
 
 #-- tests -----------------------------------------------------------
-test: setup gen unit signoff
+test: setup gen layout unit rules signoff
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+rules:
+	$(PYTHON) tools/layout_rules.py build/gds/core.gds --cell core
+
+# Every configuration runs whole, and the first failure decides.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# Results tables per netlist source, from the last sign-off reports
+results:
+	$(PYTHON) tools/results.py --reports build/signoff --out doc/results
 
 #-- sweeps recorded in doc/ -----------------------------------------
 sweep:
 	$(PYTHON) tools/switch_sweep.py --out doc/switch_sweep.md
 
-# Shortest benches at the crossing that no locked corner holds, fast
-# transistors at 85 C and 1.08 V. Each run keeps its table in
-# doc/crossings/, misses included.
-CROSSINGS := function fvf
-crossings:
-	mkdir -p doc/crossings
-	set -e; for bench in $(CROSSINGS); do \
-	    signoff sim $(CONFIG) $$bench --corner fast_cold --at temp=85 --at vdd=1.08 \
-	        --samples 0 --out build/crossings/$$bench || true; \
-	    cp build/crossings/$$bench/spec/table.md doc/crossings/fast_hot_low.$$bench.md; \
+#-- crossing runs ---------------------------------------------------
+# Crossings that no locked corner holds, from a configuration kept
+# out of CI. Every run is kept, then the pages are written and the
+# target fails if any run was not met.
+CROSSING_CONFIG  := crossings/crossings.toml
+CROSSINGS        := ss_bcs_cold ss_bcs_hot ff_wcs tt_wcs tt_bcs \
+                    tt_hot_low tt_bcs_hot_low tt_wcs_hot_low ff_bcs_hot_low ff_wcs_hot_low
+CROSSINGS_CM     := tt_hot_low tt_bcs_hot_low tt_wcs_hot_low ff_bcs_hot_low ff_wcs_hot_low
+CROSSING_BENCHES := function settle gain startup loop cmloop fvf noise
+CROSSING_JOBS    ?= 3
+CROSSING_OUT     ?= build/crossings
+CROSSING_DOC     ?= doc/crossings
+
+crossings: layout
+	mkdir -p $(CROSSING_OUT)
+	rm -f $(CROSSING_OUT)/*.status
+	for corner in $(CROSSINGS); do \
+	    signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	        -j $(CROSSING_JOBS) --out $(CROSSING_OUT)/$$corner > $(CROSSING_OUT)/$$corner.log 2>&1; \
+	    echo $$? > $(CROSSING_OUT)/$$corner.status; \
+	    cat $(CROSSING_OUT)/$$corner.log; \
 	done
-	set -e; for offset in -0.05 0.05; do \
-	    signoff sim $(CONFIG) settle --corner fast_cold --at temp=85 --at vdd=1.08 \
-	        --at cm_offset=$$offset --samples 0 --out build/crossings/settle$$offset || true; \
-	    cp build/crossings/settle$$offset/spec/table.md doc/crossings/fast_hot_low.settle.cm$$offset.md; \
+	for corner in $(CROSSINGS_CM); do \
+	    signoff sim $(CROSSING_CONFIG) settle --corner $$corner --at cm_offset=-0.05,0.05 \
+	        --samples 0 -j 2 --out $(CROSSING_OUT)/$$corner.cm_offset \
+	        > $(CROSSING_OUT)/$$corner.cm_offset.log 2>&1; \
+	    echo $$? > $(CROSSING_OUT)/$$corner.cm_offset.status; \
+	    cat $(CROSSING_OUT)/$$corner.cm_offset.log; \
 	done
+	$(PYTHON) crossings/tables.py --runs $(CROSSING_OUT) --doc $(CROSSING_DOC) \
+	    --corners "$(CROSSINGS)" --cm-corners "$(CROSSINGS_CM)" \
+	    --benches "$(CROSSING_BENCHES)" --jobs $(CROSSING_JOBS)
 
 # Datasheet curves, drawn from fresh settle and loop runs
 plots:

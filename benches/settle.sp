@@ -78,5 +78,21 @@ end
 let settle_ok = settle_ns le 40
 echo "settle_ns = $&settle_ns"
 echo "settle_ok = $&settle_ok"
+
+* Output common mode 40 ns into each measured hold, against the end
+* of the long hold of the same sign
+let out_cm = (v(outp) + v(outn)) / 2
+meas tran cm_pos       find out_cm at=290n
+meas tran cm_neg       find out_cm at=390n
+meas tran cm_final_pos find out_cm at=595n
+meas tran cm_final_neg find out_cm at=795n
+let ocm_pos_mv = abs(cm_pos - cm_final_pos) * 1e3
+let ocm_neg_mv = abs(cm_neg - cm_final_neg) * 1e3
+echo "output common mode $&cm_pos V and $&cm_neg V at 40 ns, $&cm_final_pos V and $&cm_final_neg V at the end of the long holds"
+let ocm_mv = ocm_pos_mv
+if ocm_neg_mv > ocm_pos_mv
+  let ocm_mv = ocm_neg_mv
+end
+echo "ocm_mv = $&ocm_mv"
 .endc
 .end

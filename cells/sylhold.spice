@@ -19,6 +19,6 @@ xcore  sump sumn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
 +      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
 
 *-- estimated wire loads -------------------------------------------
-xwire  sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss  wires
+xwire  sump sumn outp outn p1 p1b p1e p1eb p2 p2b vss  wires
 
 .ends sylhold

@@ -3,9 +3,10 @@
 *-----------------------------------------------------------------
 * The kit's cparasitic is used so that the load follows the
 * capacitor corner. Values are for a 150 um x 120 um floorplan with
-* the phase lines running past every switch on Metal2.
+* the phase lines running past every switch on Metal2. Nets inside
+* the core take their loads from its extraction.
 
-.subckt wires sump sumn outp outn o1p o1n p1 p1b p1e p1eb p2 p2b vss
+.subckt wires sump sumn outp outn p1 p1b p1e p1eb p2 p2b vss
 
 *-- summing nodes --------------------------------------------------
 xsump  sump  vss  cparasitic  c=20f
@@ -14,10 +15,6 @@ xsumn  sumn  vss  cparasitic  c=20f
 *-- outputs to the next stage --------------------------------------
 xoutp  outp  vss  cparasitic  c=60f
 xoutn  outn  vss  cparasitic  c=60f
-
-*-- first-stage outputs --------------------------------------------
-xo1p   o1p   vss  cparasitic  c=15f
-xo1n   o1n   vss  cparasitic  c=15f
 
 *-- phase lines ----------------------------------------------------
 xp1    p1    vss  cparasitic  c=150f

@@ -148,3 +148,142 @@ shows it. The table below gives the outcome.
      - The cmloop bench also breaks the loop at cm2 in hold, with the
        first-stage loop closed and real loads, and reports the worse margin.
      - cm_phase_margin
+
+3. Review of the landed circuit
+===============================
+
+The whole track-and-hold was reviewed again once it met every locked row on
+the schematic, by reading its netlists and decks and running its testbenches
+and a few extra decks. The table below gives each finding with its failing
+case, the fix taken and the run that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - At slow_hot the gain testbench stopped at 0.4 V of held output. With
+       -0.5 V held as well the segment from -0.5 to -0.4 V read 61.7 dB, and
+       the three-high second-stage NMOS stack left triode no room at the low
+       output.
+     - high
+     - The gain testbench holds -0.5, -0.4, 0, +0.4 and +0.5 V and prints the
+       least segment gain. The second-stage stacks are two high, their
+       replicas follow, and the follower replica's diode lowers the FVF
+       nodes to give the pair's top device margin. The least figure over the
+       four corners is now 67.16 dB at slow_hot, and the core's own row reads
+       67.08 dB (extracted core). The lower FVF nodes cost FVF margin, which
+       fell from 63.8 to 47.3 degrees at slow_cold against 45 (schematic).
+       The attempts are in the design note on full-scale headroom.
+     - dc_gain at every corner (gain testbench), the core's own dc_gain row
+       (coregain testbench, extracted core)
+   * - 10
+     - The noise testbench built its feedback factor (0.72) from part of the
+       gate capacitance, while the loop probes read 0.49, so the true total
+       was near 192 uV.
+     - high
+     - The noise testbench measures beta itself at the same operating point
+       and uses that figure in the sampled kT/C term. The total reads 172.5
+       to 194.7 uV over the four corners (extracted core).
+     - noise at every corner
+   * - 11
+     - The feedback factor was 0.43 to 0.49 against the plan's 0.75, because
+       the pair's gate charge counts about twice against Cs.
+     - medium
+     - The pair stack was shortened from 2.25 to 1.6 um in all, which raises
+       beta to 0.46 to 0.57 (extracted core). A shorter or narrower stack
+       loses the dc_gain row, so the plan's 0.75 is not reached (design note
+       on the feedback factor). The loop testbench prints beta.
+     - loop testbench (beta) at every corner
+   * - 12
+     - The loop, noise, cmloop and fvf testbenches each carried their own
+       copy of the top level, so a change in the cells could miss them.
+     - medium
+     - One opened top level, generated from the top-level netlist by
+       tools/open_top.py and compared with a fresh copy at sign-off, is
+       included by all four.
+     - loop, noise, cmloop and fvf at every corner; the rebuilt-file check
+   * - 13
+     - The open items said that passive and transistor corners could not be
+       mixed, so those crossings were never run.
+     - medium
+     - A configuration of the project's own (crossings/crossings.toml) holds
+       the mixed corners and is run by ``make crossings``. Its tables are in
+       doc/crossings/, misses included.
+     - ``make crossings``
+   * - 14
+     - With tt transistors at 85 C and 1.08 V and the input common mode
+       50 mV low, the long-hold finals spanned 1.0 V only within 3.43 mV.
+     - high
+     - The headroom repair of finding 9. The crossing rows at 85 C and
+       1.08 V now take the typical process as well. With tt transistors both
+       common-mode offsets now meet (settling 27.8 and 29.2 ns, extracted
+       core). With ff transistors and the common mode 50 mV low the finals
+       span 1.0 V within 3.15 mV against 3 mV, and that row stays open.
+     - settling_fast_hot_low, dc_gain_fast_hot_low,
+       fvf_phase_margin_fast_hot_low at ff and tt
+   * - 15
+     - At tt transistors with wcs passives the loop testbench stopped with
+       "timestep too small" at the bias node pd and printed no margin.
+     - medium
+     - The pin inductors stood over thirty decades above the pin conductance
+       in the transient. They now start at 1 nH and are raised to 1 GH after
+       it (design note on the loop bench stall at the bias node pd). With
+       the core extracted, the pinned hold point also needed start guesses
+       and a servo on cm2 at slow_cold (design note on the pinned hold
+       point).
+     - loop at the tt_wcs crossing (``make crossings``)
+
+The review's lesser observations are listed in the same way. Only the first
+asked for a change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Severity
+     - Action
+     - Covered by
+   * - L1
+     - The output common mode moved 90 to 110 mV within an ordinary hold and
+       was still moving at the end, so the next stage samples a moving
+       common mode.
+     - medium
+     - The settle testbench prints the distance 40 ns into hold from the
+       long-hold level, with a project row of 10 mV. It reads 15.38 mV at tt
+       and 13.02 mV at fast_cold (extracted core). Three changes to the
+       first-stage loop made it worse, so the row stays open (design note on
+       the output common mode in hold).
+     - output_cm_settling at every corner (settle testbench)
+   * - L2
+     - The first-stage common-mode loop has only 15.5 dB of gain at 1 kHz at
+       fast_cold.
+     - low
+     - None yet. Its margin is measured, and its low gain is the cause named
+       in L1.
+     - cm_phase_margin
+   * - L3
+     - Start-up needs no initial conditions.
+     - none
+     - None.
+     - startup at every corner
+   * - L4
+     - 30 fF on each shunt-gate node and 50 fF on each pair-source node move
+       the FVF margin at fast_cold from 59.2 to 61.4 degrees.
+     - none
+     - None. The fvf testbench breaks its loop inside the core, so it
+       stays on the schematic with estimated wire loads.
+     - fvf_phase_margin
+   * - L5
+     - No subcircuit carries m=, and the nulling resistors are noisy in
+       .noise (67.8 uV).
+     - none
+     - None. The noise testbench counts them.
+     - noise

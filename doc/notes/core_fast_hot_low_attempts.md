@@ -12,7 +12,7 @@ The span error fits 0.6 mV plus 4.6 V divided by the full-scale open-loop gain. 
 
 ## Attempts
 
-Figures are at the crossing. The span errors are given for the common mode 50 mV low and 50 mV high, in that order, and a settling time of 50 ns is the testbench's mark for a span failure. Every run is a sign-off simulation under build/ (gain in core4_NAME, settle in core4_NAMEs).
+Figures are at the crossing. The span errors are given for the common mode 50 mV low and 50 mV high, in that order, and a settling time of 50 ns is the testbench's mark for a span failure. Every run is a sign-off simulation under build/ (gain in core4_NAME, settle in core4_NAMEs), made by `signoff sim signoff/sylhold.toml gain --corner fast_cold --samples 0 --out build/core4_NAME` and the same with settle into build/core4_NAMEs, on a copy of the cells with the change. Those folders were not kept.
 
 | Name | Change from the committed cells | gain_db | Span error (mV) | Settle (ns) |
 |---|---|---|---|---|
@@ -34,14 +34,18 @@ In j the pair drew more current than the narrowed loads could carry, and the fir
 
 ## Regressions at the sign-off corners
 
-Candidate d was run on every sign-off testbench at the four corners (build/core4_d_reg). At slow_hot the gain fell to 65.31 dB, settling took 43.96 ns and the function error rose to 2.93 mV. At slow_cold the operating point of the loop, cmloop, fvf and noise testbenches did not converge, and the power at fast_cold rose from 1.32 mW to 1.55 mW with the larger second-stage current. The fvf testbench at 85 C and 1.08 V also found the FVF recovery after a full-scale step slowed from 15 to 30 ns to 57 to 64 ns.
+Candidate d was run on every sign-off testbench at the four corners (build/core4_d_reg, from `signoff sim signoff/sylhold.toml function settle gain loop cmloop fvf noise power --samples 0 --out build/core4_d_reg`). At slow_hot the gain fell to 65.31 dB, settling took 43.96 ns and the function error rose to 2.93 mV. At slow_cold the operating point of the loop, cmloop, fvf and noise testbenches did not converge, and the power at fast_cold rose from 1.32 mW to 1.55 mW with the larger second-stage current. The fvf testbench at 85 C and 1.08 V also found the FVF recovery after a full-scale step slowed from 15 to 30 ns to 57 to 64 ns.
 
 Candidate l keeps the committed bias. At slow_hot it reads 67.16 dB, but settling takes 40.27 ns (build/core4_l_sh), because the narrower pair has less transconductance. The operating point of the loop testbench at slow_cold still does not converge (build/core4_l_sc). Candidate m converges there (phase margin 85.0 degrees, build/core4_m_sc) but misses the span at the crossing.
 
 ## Committed cells at the other models
 
-The regression run of the committed cells (build/core4_final) also evaluates the crossing rows with the tt, ss and ff models at 85 C and 1.08 V. With the tt models and the common mode 50 mV low the span error is 3.43 mV, so that row misses there as well. The fvf testbench with the tt models at 85 C and 1.08 V stops on a too-small time step at the bias node pd, so convergence trouble at that node is not caused by the changes above.
+The regression run of the committed cells (build/core4_final, from `signoff sim signoff/sylhold.toml` over the sign-off testbenches with --samples 0 --out build/core4_final) also evaluates the crossing rows with the tt, ss and ff models at 85 C and 1.08 V. With the tt models and the common mode 50 mV low the span error is 3.43 mV, so that row misses there as well. The fvf testbench with the tt models at 85 C and 1.08 V stops on a too-small time step at the bias node pd, so convergence trouble at that node is not caused by the changes above. Its cause lay in the testbench pins and is mended (design note on the loop bench stall at the bias node pd).
 
 ## Directions not yet tried
 
-A pair near 60 um meets both crossing rows. It would need a faster loop at slow_hot, for example a Miller capacitor a little smaller than the 40 um square, and a cure for the slow_cold operating point, which may be numerical. Candidate l is the natural starting point, and its slow_cold loop log (build/core4_l_sc/spec/loop/slow_cold/run.log) shows the gmin stepping failing.
+A pair near 60 um meets both crossing rows. It would need a faster loop at slow_hot, for example a Miller capacitor a little smaller than the 40 um square, and a cure for the slow_cold operating point, which may be numerical. Candidate l is the natural starting point, and its slow_cold loop log (build/core4_l_sc/spec/loop/slow_cold/run.log) shows the gmin stepping failing. Start guesses for the pinned hold point now mend that failure (design note on the pinned hold point at slow_cold).
+
+## After the headroom and pair repairs
+
+The repairs described in the design notes on full-scale headroom and on the feedback factor (second-stage stacks two high, resized replicas, follower replica diode 6 um, pair stack 0.75, 0.5 and 0.35 um) count as the fourteenth and fifteenth attempts here. With the core extracted from its layout the whole sign-off run (`signoff run signoff/sylhold.toml`) reads 64.71 dB at the crossing, and with the input common mode 50 mV low the finals span 1.0 V within 3.15 mV (settling in 27.6 ns). With the tt models at the same point the gain is 68.72 dB and both common-mode offsets settle (27.8 and 29.2 ns), so the typical process meets every crossing row there.

@@ -1,6 +1,6 @@
 # Gain and noise attempts at slow_hot
 
-The starting point missed two rows at slow_hot (ss, 1.08 V, 85 C). The gain testbench read 63.98 dB against 66 dB, the settle testbench found the long-hold finals 3.18 mV short of 1.0 V, and the noise testbench read 213.2 uV against 200 uV (build/me_all). Every attempt made on these rows is listed below with the figure it gave at slow_hot. Runs named build/core3_* are sign-off simulations of the whole bench. The others are private copies of the gain testbench in /tmp/sylhold_dev/core3/runs, and those marked "full scale" use levels of plus and minus 0.5 V instead of 0.4 V.
+The starting point missed two rows at slow_hot (ss, 1.08 V, 85 C). The gain testbench read 63.98 dB against 66 dB, the settle testbench found the long-hold finals 3.18 mV short of 1.0 V, and the noise testbench read 213.2 uV against 200 uV (build/me_all). Every attempt made on these rows is listed below with the figure it gave at slow_hot. Runs named build/core3_* are sign-off simulations of the whole bench, made by `signoff sim signoff/sylhold.toml BENCH --corner slow_hot --samples 0 --out build/core3_NAME` on a copy of the cells with the change, and were not kept. The others are private copies of the gain testbench in /tmp/sylhold_dev/core3/runs, and those marked "full scale" use levels of plus and minus 0.5 V instead of 0.4 V.
 
 ## Gain
 
