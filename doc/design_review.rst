@@ -29,6 +29,10 @@ each one. No limit of the specification was eased.
      - FVF nodes centred near 0.4 V with long-channel followers and pair
        devices, shunt gates clamped to about three times the quiescent tap
        current, recovery within 3 ns. Settling is budgeted at slow_cold too.
+       The fvf testbench reads a recovery of 43 to 58 ns over the four
+       corners (schematic), because the FVF nodes follow the output
+       common-mode drift in hold, so the recovery part of the fix is not
+       met and stands in the open items. Settling meets its row.
      - fvf bench (least shunt drain-source voltage, recovery time), settling
        row at every corner, settling_yield at slow_cold
    * - 2
@@ -131,13 +135,15 @@ shows it. The table below gives the outcome.
        locked corner lies, and a 50 mV input common-mode error shifts the
        FVF nodes throughout hold.
      - held, still open (listed)
-     - Three rows of the project's configuration run ff at 85 C and 1.08 V:
-       the fvf margin, the DC gain, and settling at both input common-mode
-       limits. The fvf margin holds at 81 degrees. The gain reads 65.8 dB,
-       and with the input common mode 50 mV low the pair keeps only 89 mV of
-       drain-source voltage, so the held output falls 5.7 mV short of full
-       scale. Thirteen attempts are recorded, none without a loss at a locked
-       corner, and both rows stand in the open items.
+     - Three rows of the project's configuration run ff and tt at 85 C and
+       1.08 V: the fvf margin, the DC gain, and settling at both input
+       common-mode limits. With the core extracted the fvf margin holds at
+       52.9 degrees or more. At ff the gain reads 64.71 dB, and with the
+       input common mode 50 mV low the long-hold finals span 1.0 V within
+       3.15 mV against 3 mV. Fifteen attempts are recorded (thirteen in the
+       design note on that crossing, then the headroom and pair repairs),
+       none without a loss at a locked corner, and both rows stand in the
+       open items. At tt every row meets there.
      - fvf_phase_margin_fast_hot_low, dc_gain_fast_hot_low,
        settling_fast_hot_low
    * - 4

@@ -17,7 +17,9 @@ SOURCES = {
                   "Their testbenches simulate the core extracted from its layout,\n"
                   "with the blocks not drawn from their schematics. The table\n"
                   "below gives each such row with the worst figure over its\n"
-                  "corners and the run that made it."),
+                  "corners and the run that made it. The sign-off writes 'on the\n"
+                  "schematic' in a figure whenever any block of the run is a\n"
+                  "schematic, as bias, sampler and phasegen are here."),
     "schematic": ("Schematic",
                   "Their testbenches simulate every block from its schematic,\n"
                   "because their loops open inside the core. The table below\n"

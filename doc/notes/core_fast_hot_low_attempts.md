@@ -36,7 +36,7 @@ In j the pair drew more current than the narrowed loads could carry, and the fir
 
 Candidate d was run on every sign-off testbench at the four corners (build/core4_d_reg, from `signoff sim signoff/sylhold.toml function settle gain loop cmloop fvf noise power --samples 0 --out build/core4_d_reg`). At slow_hot the gain fell to 65.31 dB, settling took 43.96 ns and the function error rose to 2.93 mV. At slow_cold the operating point of the loop, cmloop, fvf and noise testbenches did not converge, and the power at fast_cold rose from 1.32 mW to 1.55 mW with the larger second-stage current. The fvf testbench at 85 C and 1.08 V also found the FVF recovery after a full-scale step slowed from 15 to 30 ns to 57 to 64 ns.
 
-Candidate l keeps the committed bias. At slow_hot it reads 67.16 dB, but settling takes 40.27 ns (build/core4_l_sh), because the narrower pair has less transconductance. The operating point of the loop testbench at slow_cold still does not converge (build/core4_l_sc). Candidate m converges there (phase margin 85.0 degrees, build/core4_m_sc) but misses the span at the crossing.
+Folders ending in _sh and _sc come from the same command at slow_hot and slow_cold with every sign-off testbench. Candidate l keeps the committed bias. At slow_hot it reads 67.16 dB, but settling takes 40.27 ns (build/core4_l_sh), because the narrower pair has less transconductance. The operating point of the loop testbench at slow_cold still does not converge (build/core4_l_sc). Candidate m converges there (phase margin 85.0 degrees, build/core4_m_sc) but misses the span at the crossing.
 
 ## Committed cells at the other models
 
