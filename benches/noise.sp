@@ -231,7 +231,7 @@ echo "share of the variance: sampled kT/C $&share_ktc %"
 echo "share of the variance: first stage $&uv_first uV, $&share_first %"
 echo "share of the variance: second stage $&uv_second uV, $&share_second %"
 echo "share of the variance: nulling resistors $&uv_nulling uV, $&share_nulling %"
-echo "share of the variance: rest of the core (cmfb on the schematic) $&uv_core uV, $&share_core %"
+echo "share of the variance: core transistors not matched to a stage by name (all of them on the extracted core) $&uv_core uV, $&share_core %"
 echo "share of the variance: switches, bias and phases $&uv_other uV, $&share_other %"
 echo "not in any group (bench elements): $&uv_bench uV"
 

@@ -1,6 +1,6 @@
 # Noise shares of the drawn core fall into one group
 
-With the drawn core simulated from its extraction, the noise testbench gives 0 uV to the first and second stages and puts 150 uV, half of the variance at ss_bcs_hot, under "rest of the core (cmfb on the schematic)" (`make crossings`, and `signoff sim signoff/sylhold.toml noise --corner slow_hot,tt --samples 0`). The total is not affected. Only the split is.
+With the drawn core simulated from its extraction, the noise testbench gives 0 uV to the first and second stages and puts 150 uV, half of the variance at ss_bcs_hot, under the group then labelled "rest of the core (cmfb on the schematic)" (`make crossings`, and `signoff sim signoff/sylhold.toml noise --corner slow_hot,tt --samples 0`). The total is not affected. Only the split is.
 
 ## Cause
 
@@ -8,4 +8,4 @@ The groups are formed from the device names of the schematic, and the extraction
 
 ## Fix
 
-The testbench should group the core's devices by the extracted netlist's own names, or by the nets they touch, and say so in the label of the remainder group. Until then the stage shares can be read only from a run with --schematic.
+The remainder group is now labelled as the core transistors that no stage name matches, all of them on the extracted core, so the printed split no longer names the cmfb. Grouping the extracted devices by the nets they touch is not built, so the stage shares can still be read only from a run with --schematic. The total is the figure the noise row judges.
