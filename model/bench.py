@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+#-----------------------------------------------------------------
+# bench.py  sfdr and agree command benches of the model
+#-----------------------------------------------------------------
+"""Judge the real-number model at the sign-off's corner.
+
+sfdr   model parameters from the transistors, then a coherent tone
+       through the model in Icarus, measured by tools/sfdr.py
+agree  the full-scale settling step on the transistors and on the
+       model at the same corner
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import extract  # noqa: E402
+import sfdr  # noqa: E402
+
+# coherent tone: 195 cycles in 1024 samples at 10 MS/s, 1.904 MHz
+SAMPLES = 1024
+CYCLES = 195
+SOURCE_OHM = 200
+NOISE_SEED = 1
+
+# settle testbench: hold edges, hold ends and long-hold final times, s
+STEPS = ((250.05e-9, 300e-9, 595e-9, "rising"), (350.05e-9, 400e-9, 795e-9, "falling"))
+BAND = 1e-3
+
+ICARUS_MINUTES = 10
+
+
+class BenchError(Exception):
+    pass
+
+
+#-----------------------------------------------------------------
+# Model runs in Icarus
+#-----------------------------------------------------------------
+
+def run_model(testbench, folder, plusargs):
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / f"{testbench}.vvp"
+    sources = [str(ROOT / "model" / "sylhold.sv"), str(ROOT / "model" / f"{testbench}.sv")]
+    steps = (["iverilog", "-g2012", "-o", str(binary)] + sources,
+             ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()])
+    with open(folder / f"{testbench}.log", "w") as log:
+        for command in steps:
+            try:
+                result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                        timeout=ICARUS_MINUTES * 60)
+            except FileNotFoundError:
+                raise BenchError(f"{command[0]} is not installed")
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"{command[0]} ran past {ICARUS_MINUTES} minutes in {folder}")
+            if result.returncode != 0:
+                raise BenchError(f"{command[0]} failed with exit {result.returncode}, "
+                                 f"see {folder}/{testbench}.log")
+    text = (folder / f"{testbench}.log").read_text(errors="replace")
+    if re.search(r"^(FATAL|ERROR|FAIL)", text, re.M):
+        raise BenchError(f"{testbench} reported an error, see {folder}/{testbench}.log")
+
+
+#-----------------------------------------------------------------
+# Settling time
+#-----------------------------------------------------------------
+
+def settle_time(time, vout, edge, end, final, band=BAND):
+    """Time from the hold edge to the last exit from the band about the final value."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if time.ndim != 1 or time.shape != vout.shape or len(time) < 2:
+        raise BenchError("settling waveform is not two equal columns")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
+        raise BenchError("settling waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("settling waveform time does not increase")
+    if time[0] > edge or time[-1] < end:
+        raise BenchError(f"settling waveform does not cover {edge * 1e9:.2f} to {end * 1e9:.2f} ns")
+    window = (time >= edge) & (time <= end)
+    outside = np.abs(vout[window] - final) > band
+    if not np.any(outside):
+        return 0.0
+    if outside[-1]:
+        return end - edge
+    last = np.nonzero(outside)[0][-1]
+    t, v = time[window], vout[window]
+    # exit point between the last sample outside and the next one inside
+    error_out = abs(v[last] - final) - band
+    error_in = abs(v[last + 1] - final) - band
+    fraction = error_out / (error_out - error_in)
+    return t[last] + fraction * (t[last + 1] - t[last]) - edge
+
+
+def model_settling(waveform):
+    if not waveform.is_file():
+        raise BenchError(f"missing {waveform}")
+    try:
+        data = np.loadtxt(waveform, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{waveform}: {error}")
+    if data.shape[1] != 2:
+        raise BenchError(f"{waveform}: expected two columns")
+    time, vout = data.T
+    return {name: settle_time(time, vout, edge, end, np.interp(final_at, time, vout))
+            for edge, end, final_at, name in STEPS}
+
+
+def worst_difference(model, transistors):
+    """The step on which model and transistors settle furthest apart."""
+    if set(model) != set(transistors) or not model:
+        raise BenchError("model and transistor settling cover different steps")
+    name = max(sorted(model), key=lambda step: abs(model[step] - transistors[step]))
+    return name, abs(model[name] - transistors[name])
+
+
+def transistor_settling(log, folder):
+    match = re.search(r"settle rising hold (\S+) ns, falling hold (\S+) ns", log)
+    if not match:
+        raise BenchError(f"no settling line in {folder}/run.log")
+    span = re.search(r"span error (\S+) V", log)
+    if not span or float(span.group(1)) > 3e-3:
+        raise BenchError(f"the transistor finals do not span full scale, see {folder}/run.log")
+    return {"rising": float(match.group(1)) * 1e-9, "falling": float(match.group(2)) * 1e-9}
+
+
+#-----------------------------------------------------------------
+# Benches
+#-----------------------------------------------------------------
+
+def bench_sfdr(folder):
+    values = extract.extract(folder / "params")
+    params = folder / "params" / "sylhold.params"
+    record = folder / "tone" / "held.txt"
+    run_model("tone_tb", folder / "tone", {"params": params, "out": record, "samples": SAMPLES,
+                                           "cycles": CYCLES, "seed": NOISE_SEED,
+                                           "source_ohm": SOURCE_OHM})
+    measurement = sfdr.measure(sfdr.load_samples(record), cycles=CYCLES)
+
+    track = {round(level, 2): resistance for level, resistance, _ in values["track"]}
+    signal = [resistance for level, resistance in track.items() if abs(level) <= 0.25]
+    spread = (max(signal) - min(signal)) / track[0.0] * 100
+    print(f"tone {CYCLES} cycles in {SAMPLES} samples, spur at bin {measurement.spur_bin} "
+          f"({measurement.spur_dbc:.2f} dBc)")
+    print(f"input gate {track[0.0]:.2f} ohm at mid-rail, {min(signal):.2f} to {max(signal):.2f} ohm "
+          f"over the input range")
+    print(f"sfdr_db = {measurement.sfdr_db:.2f}")
+    print(f"gate_mid_ohm = {track[0.0]:.3f}")
+    print(f"gate_spread_pct = {spread:.2f}")
+
+
+def bench_agree(folder):
+    corner = extract.corner_from_environment()
+    extract.extract(folder / "params")
+    params = folder / "params" / "sylhold.params"
+
+    settle = folder / "settle"
+    log = extract.run_ngspice(extract.write_deck("benches/settle.sp", settle, corner["header"],
+                                                 corner["netlist"]))
+    transistors = transistor_settling(log, settle)
+
+    waveform = folder / "step" / "step_wave.txt"
+    run_model("step_tb", folder / "step", {"params": params, "out": waveform,
+                                           "source_ohm": SOURCE_OHM})
+    model = model_settling(waveform)
+
+    for name in ("rising", "falling"):
+        print(f"{name} step: transistors {transistors[name] * 1e9:.2f} ns, "
+              f"model {model[name] * 1e9:.2f} ns")
+    name, difference = worst_difference(model, transistors)
+    print(f"model and transistors furthest apart on the {name} step, {difference * 1e9:.2f} ns")
+    print(f"settle_diff_ns = {difference * 1e9:.3f}")
+    print(f"model_settle_ns = {max(model.values()) * 1e9:.3f}")
+    print(f"transistor_settle_ns = {max(transistors.values()) * 1e9:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("bench", choices=("sfdr", "agree"))
+    args = parser.parse_args()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        print("bench: SIGNOFF_DIR is not an existing folder", file=sys.stderr)
+        return 2
+    try:
+        {"sfdr": bench_sfdr, "agree": bench_agree}[args.bench](folder)
+    except (extract.ExtractError, sfdr.SfdrError, BenchError) as error:
+        print(f"bench {args.bench}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

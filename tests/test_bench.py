@@ -1,0 +1,133 @@
+#-----------------------------------------------------------------
+# test_bench.py  settling measurement of the agree bench
+#-----------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+
+EDGE = 250.05e-9
+END = 300e-9
+
+
+def exponential(tau, step=0.5, final=0.5, spacing=0.05e-9):
+    time = np.arange(200e-9, 320e-9, spacing)
+    vout = np.where(time < EDGE, 0.0, final - step * np.exp(-(time - EDGE) / tau))
+    return time, vout
+
+
+#-- known answers ---------------------------------------------------
+def test_exponential_settles_at_tau_log_ratio():
+    tau = 3e-9
+    time, vout = exponential(tau)
+    expected = tau * math.log(0.5 / 1e-3)
+    assert bench.settle_time(time, vout, EDGE, END, 0.5) == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_doubled_tau_doubles_time():
+    short = bench.settle_time(*exponential(2e-9), EDGE, END, 0.5)
+    long = bench.settle_time(*exponential(4e-9), EDGE, END, 0.5)
+    assert long == pytest.approx(2 * short, rel=1e-3)
+
+
+def test_negative_step_same_as_positive():
+    time, vout = exponential(3e-9)
+    rising = bench.settle_time(time, vout, EDGE, END, 0.5)
+    falling = bench.settle_time(time, -vout, EDGE, END, -0.5)
+    assert falling == pytest.approx(rising, abs=1e-15)
+
+
+def test_last_exit_not_first_entry():
+    # ringing: enters the band at the first zero crossing of the error,
+    # leaves it again, and stays inside only after the envelope falls
+    time = np.arange(200e-9, 320e-9, 0.01e-9)
+    after = np.clip(time - EDGE, 0, None)
+    envelope = 0.5 * np.exp(-after / 4e-9)
+    vout = np.where(time < EDGE, 0.0, 0.5 - envelope * np.cos(2 * math.pi * after / 10e-9))
+    settled = bench.settle_time(time, vout, EDGE, END, 0.5)
+    assert settled > 4e-9 * math.log(0.5 / 1e-3) - 5e-9
+    assert np.all(np.abs(vout[(time > EDGE + settled + 0.02e-9) & (time <= END)] - 0.5) <= 1e-3)
+
+
+def test_never_settled_reads_whole_hold():
+    time, vout = exponential(40e-9)
+    assert bench.settle_time(time, vout, EDGE, END, 0.5) == pytest.approx(END - EDGE)
+
+
+#-- worst of the two steps --------------------------------------------
+def test_worst_difference_rising_larger():
+    model = {"rising": 20e-9, "falling": 18e-9}
+    transistors = {"rising": 24e-9, "falling": 19e-9}
+    assert bench.worst_difference(model, transistors) == ("rising", pytest.approx(4e-9))
+
+
+def test_worst_difference_falling_larger():
+    model = {"rising": 20e-9, "falling": 18e-9}
+    transistors = {"rising": 21e-9, "falling": 25e-9}
+    assert bench.worst_difference(model, transistors) == ("falling", pytest.approx(7e-9))
+
+
+def test_worst_difference_sign_of_gap_ignored():
+    model = {"rising": 26e-9, "falling": 18e-9}
+    transistors = {"rising": 21e-9, "falling": 19e-9}
+    assert bench.worst_difference(model, transistors) == ("rising", pytest.approx(5e-9))
+
+
+#-- bad inputs --------------------------------------------------------
+def test_waveform_with_nan_fails():
+    time, vout = exponential(3e-9)
+    vout[100] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.settle_time(time, vout, EDGE, END, 0.5)
+
+
+def test_waveform_short_of_hold_end_fails():
+    time, vout = exponential(3e-9)
+    keep = time < 290e-9
+    with pytest.raises(bench.BenchError):
+        bench.settle_time(time[keep], vout[keep], EDGE, END, 0.5)
+
+
+def test_time_going_back_fails():
+    time, vout = exponential(3e-9)
+    time[50], time[51] = time[51], time[50]
+    with pytest.raises(bench.BenchError):
+        bench.settle_time(time, vout, EDGE, END, 0.5)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.model_settling(tmp_path / "step_wave.txt")
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "step_wave.txt"
+    path.write_text("0 0\n1e-9 zero\n")
+    with pytest.raises(bench.BenchError):
+        bench.model_settling(path)
+
+
+def test_transistor_log_without_settling_line_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.transistor_settling("settle_ns = 21.3\n", tmp_path)
+
+
+def test_transistor_log_with_wrong_span_fails(tmp_path):
+    log = ("settle rising hold 21.3 ns, falling hold 19.9 ns\n"
+           "final values 0.49 V and -0.49 V, span error 0.02 V\n")
+    with pytest.raises(bench.BenchError):
+        bench.transistor_settling(log, tmp_path)
+
+
+def test_transistor_log_read():
+    log = ("settle rising hold 21.3272 ns, falling hold 19.8754 ns\n"
+           "final values 0.4993 V and -0.4994 V, span error 0.0013 V\n")
+    settled = bench.transistor_settling(log, ROOT)
+    assert settled == {"rising": pytest.approx(21.3272e-9), "falling": pytest.approx(19.8754e-9)}
