@@ -880,16 +880,11 @@ def build(out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "gds" / "core.gds")
-    parser.add_argument("--png", type=pathlib.Path, help="also draw a picture, such as doc/img/core_layout.png")
     args = parser.parse_args()
     try:
         build(args.out)
     except LayoutError as error:
         sys.exit(f"core.py: {error}")
-    if args.png:
-        sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-        import plot
-        plot.render(args.out, args.png)
 
 
 # The kit library writes helper files under fixed names in the temp

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 #-----------------------------------------------------------------
-# plots.py  datasheet curves from the settle and loop testbenches
+# plots.py  datasheet curves from testbench runs and model records
 #-----------------------------------------------------------------
-"""Draw the datasheet's settling and loop-gain curves from a make plots run."""
+"""Draw the datasheet's settling, loop-gain and SFDR spectrum curves."""
 
 import argparse
 import pathlib
@@ -13,10 +13,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import sfdr  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 
 # hold edges and final-value times of the settle testbench, in s
 HOLDS = ((250.05e-9, 595e-9, "positive step"), (350.05e-9, 795e-9, "negative step"))
+
+SAMPLE_RATE    = 10e6
+SPECTRUM_FLOOR = -160.0
 
 
 def load(path, columns):
@@ -68,12 +73,64 @@ def loop_plot(runs, out):
     figure.savefig(out, dpi=100)
 
 
+def spectrum_plot(record, out, cycles):
+    try:
+        samples = sfdr.load_samples(record)
+    except sfdr.SfdrError as error:
+        sys.exit(f"plots: {error}")
+    try:
+        result = sfdr.measure(samples, cycles)
+    except sfdr.SfdrError as error:
+        sys.exit(f"plots: {record}: {error}")
+    n = result.n
+    frequency = np.arange(result.spectrum_dbc.size) * SAMPLE_RATE / n / 1e6
+    level = np.maximum(result.spectrum_dbc, SPECTRUM_FLOOR)
+
+    figure, axis = plt.subplots(figsize=(8, 3.6))
+    axis.plot(frequency[1:], level[1:], color="tab:blue", linewidth=0.7)
+    bottom = max(SPECTRUM_FLOOR, 10 * np.floor(level[1:].min() / 10))
+    axis.set_xlim(0, SAMPLE_RATE / 2e6)
+    axis.set_ylim(bottom, 10)
+
+    # fundamental and largest spur
+    marks = ((result.fundamental_bin, "fundamental", "tab:green"),
+             (result.spur_bin, "largest spur", "tab:red"))
+    for index, name, colour in marks:
+        tone, dbc = frequency[index], level[index]
+        axis.plot(tone, dbc, "o", color=colour, markersize=5)
+        right = tone > 0.35 * SAMPLE_RATE / 1e6
+        axis.annotate(f"{name}\n{dbc:.1f} dBc at {tone:.3f} MHz", (tone, dbc),
+                      xytext=(-8 if right else 8, -4), textcoords="offset points",
+                      ha="right" if right else "left", va="top", fontsize=8)
+    axis.axhline(result.spur_dbc, color="tab:red", linestyle="--", linewidth=0.6)
+
+    cycles_text = f", {cycles} cycles" if cycles is not None else ""
+    axis.set_title(f"SFDR {result.sfdr_db:.1f} dB  (model, {n} samples{cycles_text}, "
+                   f"fs {SAMPLE_RATE / 1e6:g} MHz)", fontsize=10)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("level (dBc)")
+    axis.grid(True, linewidth=0.3)
+    figure.text(0.01, 0.01, f"{record.name}, drawn by tools/plots.py --spectrum",
+                fontsize=7, color="#404040")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=100, metadata={"Software": "tools/plots.py",
+                                           "Description": f"Generated from {record.name}"})
+    plt.close(figure)
+    print(f"{out}: SFDR {result.sfdr_db:.2f} dB, spur at bin {result.spur_bin}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=pathlib.Path, default=pathlib.Path("build/plots/spec"))
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/img"))
+    parser.add_argument("--spectrum", type=pathlib.Path, metavar="RECORD",
+                        help="draw only the SFDR spectrum of a held-output record")
+    parser.add_argument("--cycles", type=int, help="input cycles in the record")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
+    if args.spectrum:
+        spectrum_plot(args.spectrum, args.out / "sfdr_spectrum.png", args.cycles)
+        return
     settle_plot(args.runs, args.out / "settle.png")
     loop_plot(args.runs, args.out / "loop_gain.png")
 
