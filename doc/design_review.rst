@@ -43,7 +43,11 @@ each one. No limit of the specification was eased.
      - Input gates at most 120 ohm at mid-rail with at most 60 ohm of
        even-order spread at every corner, sized from a sweep at slow_cold.
        Their gate load is budgeted in the phase drivers.
-     - switch sweep (``make sweep``), sfdr row once the model is built
+     - switch sweep (``make sweep``), sfdr row at every corner, whose
+       command bench prints the gate's mid-rail resistance and spread. The
+       model reads 69.0 dB at slow_cold and 74.5 to 79.4 dB at the other
+       corners (``signoff sim signoff/sylhold.toml sfdr agree --samples 0``,
+       extracted core)
    * - 3
      - At slow_cold minimum-length switches conduct nothing from about 0.45 to
        0.64 V, which holds the flip switches, the output short, the CMFB

@@ -25,6 +25,14 @@ SOURCES = {
                   "because their loops open inside the core. The table below\n"
                   "gives each such row with the worst figure over its corners\n"
                   "and the run that made it."),
+    "model": ("Model",
+              "Their command benches run the real-number model in Icarus,\n"
+              "with its parameters taken from transistor runs of the same\n"
+              "corner (the core extracted from its layout, the other blocks\n"
+              "from their schematics), so the sign-off writes 'on the\n"
+              "schematic'. The agree bench also runs the transistors'\n"
+              "settling step. The table below gives each such row with the\n"
+              "worst figure over its corners and the run that made it."),
     "not built": ("Not built",
                   "Their testbenches are not built yet, so they have no figure.\n"
                   "The table below gives each such row and the run that found\n"
@@ -84,6 +92,7 @@ def rows(report_path, config_path):
     drawn = drawn_cells(config)
     decks = {bench["name"]: bench["deck"] for bench in config["bench"]
              if "deck" in bench}
+    commands = {bench["name"] for bench in config["bench"] if "command" in bench}
     limits = {row["name"]: row for row in config["spec"]}
     run = f"signoff run {config_path.relative_to(ROOT)}"
     items = list(spec.get("items", []))
@@ -98,7 +107,9 @@ def rows(report_path, config_path):
         if row is None:
             continue
         bench = row["figure"].split(".")[0]
-        if bench not in decks:
+        if bench in commands:
+            source = "model"
+        elif bench not in decks:
             source = "not built"
         else:
             source = bench_source(decks[bench], drawn)

@@ -1,0 +1,350 @@
+# sylhold datasheet
+
+sylhold is a fully differential switched-capacitor track-and-hold for the I/Q
+baseband ADCs of a low-power receiver on IHP SG13G2. It samples a 1.0 Vpp
+differential input at 10 MS/s onto bottom-plate flip-around capacitors and
+holds it on a two-stage Miller OTA. The OTA's NMOS input pair is biased by
+cross-coupled flipped-voltage-follower (FVF) cells, so the pair slews in class
+AB from a supply of 1.08 to 1.32 V without a large quiescent current. Every
+block is a SPICE subcircuit on sg13_lv transistors, rppd resistors and
+cap_cmim capacitors. The OTA and its common-mode loops are drawn as one
+common-centroid core, and the sign-off simulates that core extracted from its
+layout. A real-number SystemVerilog model stands in for the transistors in
+the chip's simulations.
+
+## 1 Description
+
+In track (clk low) each input charges its sampling capacitor Cs through a
+bottom-plate transmission gate while the top plate sits at the OTA input
+common mode vcmi. The early phase p1e opens the top-plate switches first, so
+the sampling instant does not depend on the input level. The outputs are
+shorted together and the first-stage outputs equalized during track, so every
+hold starts from the common mode. In hold (clk high) each capacitor is
+flipped onto the OTA output, and the held differential output equals the
+sampled differential input. A continuous-time loop sets the first-stage
+common mode and a switched-capacitor loop sets the output common mode.
+
+```
+                 clk (real edges)
+                  |
+            +-----v------+  p1 p1b p1e p1eb p2 p2b
+            |  phasegen  |---------------+-----------------+
+            +------------+               |                 |
+ inp  ----->+------------+ sump sumn +---v---------------+ |
+ inn  ----->|  sampler   |<--------->|  core             | |
+            | (TG, Cs,   |<--------->|  ota + cmfb       |-+--> outp, outn
+            |  flip, rst)| outp outn |                   |      to next stage
+            +-----^------+           +---^---------------+
+                  | vcmi                 | vbn vbnc vbp vbpc vclamp
+            +-----+----------------------+--+  vref1 vbcm2 vocm
+ iref  ---->|  bias (cascoded mirrors,      |
+            |  replicas, vocm divider)      |
+            +-------------------------------+
+```
+
+The blocks and their files are listed below. The top level
+`cells/sylhold.spice` and the drawn level `cells/core.spice` only connect
+them.
+
+| Block | File | Contents |
+|---|---|---|
+| bias | cells/bias.spice | cascoded mirrors from iref, replicas for vbcm2 and vclamp, vcmi and vocm |
+| ota | cells/ota.spice | FVF-biased class-AB first stage, common-source second stage, Miller Cc with rppd Rz, equalizer |
+| cmfb | cells/cmfb.spice | continuous-time first-stage common-mode loop, switched-capacitor output loop |
+| sampler | cells/sampler.spice | input, top-plate and flip gates, Cs, output short |
+| phasegen | cells/phasegen.spice | non-overlapping phases p1, p1e, p2 and their complements |
+| core | cells/core.spice | ota and cmfb, the drawn block |
+| wires | cells/wires.spice | estimated wire loads of the nets between blocks |
+
+The bias block and the OTA have ports beyond those of the plan. vclamp is the
+reference of the shunt-gate clamps in the OTA, made in the bias block from a
+replica of the shunt so that the clamp level tracks process and temperature.
+The OTA also takes vcmi, which biases the cascodes on the shunt taps and so
+holds the tap ratio steady over the corners. The core passes both through.
+
+The phase generator is the design's only logic. It is built from
+transistors and simulated in every testbench, and no synthesised logic
+exists, so the kit's OpenROAD flow and its slack rows do not apply.
+
+## 2 Pins
+
+The pins of the top level are given below. Levels hold over the whole supply
+range.
+
+| Pin | Direction | Level |
+|---|---|---|
+| inp, inn | input | 1.0 Vpp differential, common mode vdd/2 within 50 mV, from up to 200 ohm per side |
+| outp, outn | output | 1.0 Vpp differential in hold, common mode vocm near vdd/2, into the next stage's gate and 0.5 pF per side |
+| clk | input | CMOS from 0 to vdd at 10 MHz, low tracks and high holds |
+| iref | input | 10 uA from the chip's bias generator into a diode to vss |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | 0 V, also the substrate |
+
+## 3 Operating conditions
+
+The design is specified and signed off under the conditions below.
+
+| Condition | Value |
+|---|---|
+| Supply | 1.2 V nominal, 1.08 to 1.32 V |
+| Junction temperature | -40 to 85 C |
+| Sample rate | 10 MS/s, 50 ns track and 50 ns hold |
+| Clock edges | 0.1 ns through 50 ohm in the testbenches |
+| Source impedance | 200 ohm per side in the testbenches |
+| Load | next stage's input gate and 0.5 pF of cap_cmim per side, plus 60 fF of wire |
+| Reference current | 10 uA |
+
+The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C),
+slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the
+kit's resistor, capacitor and HBT corners set to match (wcs with ss, bcs with
+ff).
+
+## 4 Results
+
+Each figure below is the worst over the sign-off corners unless a corner is
+named, from the runs named in each table. The sign-off judges the core
+extracted from its layout wherever a testbench includes it. Bias, sampler and
+phasegen are simulated from their schematics with estimated wire loads, so
+the sign-off writes 'on the schematic' beside every such figure. The tables
+in `doc/results/` hold the same rows per netlist source, written by
+`make results` from the last sign-off reports.
+
+### 4.1 Transistors, extracted core
+
+The rows below come from `signoff run signoff/sylhold.toml` and
+`signoff run signoff/core.toml` in CI.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| function_typical | at most 3 mV | 0.82 mV | tt |
+| function | at most 3 mV | 0.82 mV | tt |
+| settling | at most 40 ns | 28.58 ns | slow_hot |
+| settling_yield | at least 39 of 40 samples | 40 of 40 | slow_cold |
+| dc_gain | at least 66 dB | 67.16 dB | slow_hot |
+| dc_gain (core alone) | at least 66 dB | 67.08 dB | slow_hot |
+| dc_gain_stretch | at least 72 dB | 67.16 dB, missed | slow_hot |
+| phase_margin | at least 60 deg | 66.11 deg | fast_cold |
+| startup | at most 5 us | 1.35 us | slow_hot |
+| noise (estimate) | at most 200 uV rms | 194.68 uV | slow_hot |
+| power | at most 2.8 mW | 1.065 mW | tt |
+| output_cm_settling | at most 10 mV | 15.38 mV, missed | tt |
+| dc_gain_fast_hot_low | at least 66 dB | 64.71 dB, missed | ff, 85 C, 1.08 V |
+| settling_fast_hot_low | at most 40 ns | 50 ns, missed | ff, 85 C, 1.08 V, input common mode 50 mV low |
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis. It adds .noise of the pinned hold circuit from 1 kHz to 10 GHz to
+the sampled kT/C term, with the feedback factor measured in the same
+testbench. At ff, 85 C and 1.08 V with the input common mode 50 mV low the
+output settles in 27.6 ns, but the long-hold finals span 1.0 V only within
+3.15 mV, so the settle testbench reports the whole hold.
+
+### 4.2 Transistors, schematic core
+
+Two testbenches break loops inside the core, where the extracted netlist has
+no named node, so they simulate the schematic of ota and cmfb. Their rows
+come from `signoff run signoff/sylhold.toml`.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| cm_phase_margin | at least 45 deg | 78.80 deg | slow_hot |
+| fvf_phase_margin | at least 45 deg | 47.31 deg | slow_cold |
+| fvf_phase_margin_fast_hot_low | at least 45 deg | 52.89 deg | tt, 85 C, 1.08 V |
+
+### 4.3 Model
+
+The model's rows come from the sfdr and agree command benches of
+`signoff run signoff/sylhold.toml`, which take the model's parameters from
+transistor runs of the corner being judged (core extracted). The table below
+gives each corner.
+
+| Corner | SFDR | Gate at mid-rail | Gate spread | Model settling | Transistor settling | Apart |
+|---|---|---|---|---|---|---|
+| tt | 77.56 dB | 29.4 ohm | 147 % | 19.93 ns | 21.33 ns | 1.67 ns |
+| slow_cold | 69.00 dB | 67.7 ohm | 195 % | 29.18 ns | 26.52 ns | 2.66 ns |
+| slow_hot | 74.49 dB | 58.9 ohm | 129 % | 30.17 ns | 28.58 ns | 2.39 ns |
+| fast_cold | 79.37 dB | 15.4 ohm | 157 % | 15.51 ns | 18.57 ns | 3.20 ns |
+
+The sfdr row (at least 66 dB) is met at every corner. Its stretch row (72 dB)
+is missed at slow_cold, where the third harmonic of the tracking path sets
+the figure. The gate spread is the range of the input gate's resistance over
+the input levels, as a share of its mid-rail value. The model_agreement row
+(at most 5 ns apart) is met at every corner. The settling columns give the
+worse of the two step signs, and the last column the worse difference.
+
+### 4.4 Curves
+
+The settling error after a full-scale step is plotted below for both signs at
+the four corners (extracted core, `make plots`).
+
+![Settling error after a full-scale step](img/settle.png)
+
+The differential loop gain in hold is plotted below at the four corners
+(extracted core, loop testbench, `make plots`).
+
+![Differential loop gain in hold](img/loop_gain.png)
+
+The spectrum below is the model's held output for a 1.904 MHz tone of 1.0 Vpp
+at tt, 1024 samples, with the parameters of that corner (`make plots`).
+
+![Model SFDR spectrum](img/sfdr_spectrum.png)
+
+## 5 Real-number model
+
+`model/sylhold.sv` is a real-number model with real ports for the inputs and
+outputs and a logic clock. It advances its own state every 20 ps and reads
+its parameters from a file that `model/extract.py` writes from transistor runs
+at one corner. The ports are given below.
+
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| inp, inn | input | real | input levels, V |
+| clk | input | logic | low tracks, high holds |
+| outp, outn | output | real | vocm plus and minus half the held output, V |
+
+The module parameters are PARAMS (the parameter file, or empty to load it by
+a `setup()` call at time zero), SOURCE_OHM (the driver's resistance per side,
+200 ohm in the testbenches), SEED (the noise generator) and STEP_NS.
+
+The model carries the groups of equations below. Each starts at its clock
+edge plus a delay taken from the transistors.
+
+| Group | Equation | Parameters |
+|---|---|---|
+| track | dvb/dt = (vin - vb) / ((Rsource + R(vb)) (Cs + Cj(vb))) per side | R and Cj against level, Cs |
+| sampling | vheld = vbp - vbn + noise at t_sample after clk rises | t_sample |
+| kT/C | sigma^2 = 2kT/Cs + 2kT/(beta Chold), seeded Gaussian | Cs, Chold, beta, temp |
+| hold target | vt = vheld - g(vo)/beta + offset, g = a1 vo + a2 vo^2 + a3 vo^3 | a1, a2, a3, beta, offset |
+| hold loop | dw/dt = 2 pi f0 (vt - vo), held within -slew_fall and slew_rise | loop_ugf, slew rates, t_hold |
+| hold poles | vo = R(s) w, R(s) a sum of modes r/(s - p), R(0) = 1 | loop modes |
+| reset | vo = 0 at t_track after clk falls | t_track |
+
+`model/extract.py` takes every parameter from a run of its own at the corner
+being judged, as listed below.
+
+| Parameter | Testbench | Method |
+|---|---|---|
+| R, Cj against level | benches/model/track.sp | the whole circuit held in track by its own phase generator, both inputs ramped at 10 V/us, R as lag over current and Cj as current over slope less Cs |
+| Cs, Chold | benches/model/track.sp | copies of the netlist's sampling, output-load and next-stage capacitors under the same ramp |
+| a1, a2, a3 | benches/model/swing.sp | summing-node difference against output at the end of five 300 ns holds from -0.5 to 0.5 V, cubic fit |
+| slew rates | benches/model/swing.sp | 40 to 80 % slope of the two full-scale steps, each after a hold of the other sign |
+| t_hold, t_sample, t_track, vocm | benches/model/swing.sp | where the slew line leaves zero less the loop's group delay, the top-plate phase, the input-gate phase, output common mode in hold |
+| beta, loop_ugf, loop modes | benches/loop.sp | loop gain in hold, fitted with five zeros and six poles from 0.3 MHz to 2 GHz, held to the testbench's crossover within 5 % and its margin within 3 deg |
+| offset | benches/model/offset.sp | held output at zero input with the kit's mismatch sections, seed 11 |
+
+The hold poles take the loop gain as measured rather than a two-pole fit to
+its phase margin, because the loop gain has a doublet below the crossover
+whose slow tail sets the settling at the slow corners. A two-pole loop missed
+the transistors' settling by 6.8 ns at slow_hot and 7.9 ns at slow_cold (see
+the design note on the model's hold loop).
+
+The model's own testbench, `model/sylhold_tb.sv`, runs in Icarus
+(`iverilog -g2012`) from the pytest `tests/test_model.py`. A known step must
+follow the second-order response of one loop mode within 1 % of full scale,
+slew must limit a full-scale step in both directions within 3 %, and a
+start-up case fails on any NaN output or unknown clock from time zero through
+the first three holds. `model/tone_tb.sv` writes the held samples of a
+coherent tone (195 cycles in 1024 samples) and `model/step_tb.sv` the
+settling step of the transistor testbench. `tools/sfdr.py` measures SFDR
+from a held record with a rectangular window, excluding DC, and fails on a
+missing, empty, non-numeric or non-coherent record.
+
+## 6 Sizes
+
+The sizes that set the main figures are given below with their reasons.
+Every other size is explained beside its device in `cells/`.
+
+| Item | Size | Reason |
+|---|---|---|
+| Cs | cap_cmim 32.6 um square, 1.6 pF per side | kT/C share of the 200 uV noise row, with the feedback factor near 0.5 |
+| Input gates | NMOS 120/0.4 um, PMOS 120/0.3 um, 24 fingers | at most 120 ohm at mid-rail at slow_cold with the body effect, for the SFDR row |
+| Input pair | 100 um, stacked 0.75, 0.5 and 0.35 um | the stack gives the first-stage gain that a long single device cannot, and 1.6 um of total length keeps the feedback factor at 0.46 to 0.57 |
+| FVF taps | 0.6 um beside a 2 um shunt, cascoded from vcmi | each load carries a fixed share of the opposite shunt's current, so the load falls as its side's pair current rises, and the cascode holds the share over corners |
+| Cc and Rz | cap_cmim 40 um square (2.4 pF), rppd 2 um by 8 um (about 1.1 kohm) | Cc sets the crossing near 40 to 75 MHz with at least 60 degrees, and Rz puts the zero near the output pole |
+| Output load | cap_cmim 22.5 um square across the outputs (0.76 pF) | holds the outputs against switch and resistor noise above the loop bandwidth and stays out of the common-mode loop |
+| Second stage | NMOS 28.5 um and PMOS 120 um, stacked 0.45 and 0.13 um | two high leaves each stack the headroom for 0.25 V of single-ended swing at 1.08 V |
+
+## 7 Layout
+
+`layout/core.py` draws the core with the kit's PCells and writes every wire
+explicitly. The input pair is interdigitated in common centroid with dummies
+at both ends, the matched groups (FVF cells, loads and taps, second stage,
+CMFB pairs) sit side by side in one orientation, and Cc and Rz are mirrored
+for the two halves. `signoff run signoff/core.toml` holds the core to zero
+DRC errors in the kit's KLayout deck, an LVS match and its own dc_gain row on
+the extracted netlist. The kit's deck misses wide lines facing each other and
+passes an N+ area that lies only partly within 20 um of a tie, so
+`tools/layout_rules.py` measures LU.b and the wide-metal spacing rules on the
+core as well. The picture below is drawn by `tools/layout_png.py` from the
+drawn GDS (`make plots`).
+
+![Layout of the core](img/core_layout.png)
+
+## 8 Verification
+
+Each testbench is a plain ngspice deck in `benches/` that the sign-off runs at
+every corner. Every deck feeds the input through 200 ohm per side and the
+clock through 50 ohm with 0.1 ns edges, and loads the outputs with the next
+stage of `benches/nextstage.spice`. Transients start the phase latch in track
+and cm2 at the replica level vbcm2, so three clock periods of warm-up serve.
+The testbenches and their methods are listed below.
+
+| Testbench | Figure | Method |
+|---|---|---|
+| function | error_mv | staircase of six levels over +/-0.5 V, held value 40 ns into hold |
+| settle | settle_ns, ocm_mv | full-scale samples of both signs, last exit from 1 mV, long holds for the final values, which must span 1.0 V within 3 mV |
+| gain | gain_db | long holds at -0.5, -0.4, 0, +0.4 and +0.5 V, least segment gain |
+| loop | pm_deg, ugf_mhz, beta | Tian probes at both summing nodes in a pinned hold point |
+| cmloop | pm_deg | Tian probes at cm1 and cm2 in hold (schematic core) |
+| fvf | pm_deg | FVF loop of cell a broken at its shunt gate at three operating points (schematic core) |
+| noise | noise_uv | .noise of the pinned hold circuit plus 2kT/(beta Cs), with beta measured in the same testbench |
+| coregain | gain_db | the core alone with the bias block and cap_cmim feedback, the same five holds as gain (`signoff/core.toml`) |
+| startup | startup_us | supply ramp from zero with the clock running |
+| power | power_mw | supply power with a 1.9 MHz full-scale tone |
+| sfdr (command) | sfdr_db | model parameters from the transistors, a coherent tone through the model, tools/sfdr.py |
+| agree (command) | settle_diff_ns | the settle testbench on the transistors against the same step on the model |
+
+The AC testbenches (loop, noise, cmloop, fvf) include one opened top level,
+`benches/sylhold_open.spice`, generated from `cells/sylhold.spice` by
+`tools/open_top.py` and compared with a fresh copy at sign-off. They first run
+a transient of the clocked circuit into a long hold, then pin the floating
+summing nodes at its levels and cm2 by a servo on the output common mode,
+through 1 GH inductors, from the start guesses of
+`benches/hold_levels.spice`. Each prints the operating-point error at the
+summing nodes, the common-mode levels and the supply current, and gives no
+figure when one exceeds 10 mV or 1 %.
+
+The table below gives where each loop is broken and which view of the core it
+simulates.
+
+| Testbench | Loop broken at | Core view |
+|---|---|---|
+| loop | summing nodes, ports of the core | extracted |
+| noise | summing nodes, ports of the core | extracted |
+| cmloop | cm1 and cm2, inside the core | schematic (ota and cmfb) |
+| fvf | shunt gate of FVF cell a, inside the OTA | schematic (generated OTA copy and cmfb) |
+
+`benches/ota_fvfbreak.spice` is generated from `cells/ota.spice` by
+`tools/fvf_break.py`, and the sign-off compares it with a fresh copy.
+
+Four faults are planted by the sign-off in a copy of the project, each a
+patch in `tests/faults/`. One wires the Miller capacitors past their nulling
+resistors and must fail the phase-margin row. One feeds the p2b driver from
+the p2 tap of the phase generator and must fail the typical function row. One
+ties the input gates' PMOS gates to vdd, so only the NMOS halves track, and
+must fail the model's sfdr row (it reads 51.5 dB at tt). One drops a row of
+substrate ties from the drawn core and must fail its DRC.
+
+## 9 Open items
+
+The items below are not met. Each is listed in `signoff/pending` with its
+reason and the attempts made.
+
+| Item | Figure | Reason |
+|---|---|---|
+| output_cm_settling | 15.38 mV at tt against 10 mV | the summing-node common mode drifts through hold and the first-stage loop passes it to the output, three attempts recorded |
+| dc_gain_fast_hot_low | 64.71 dB at ff, 85 C, 1.08 V against 66 dB | fifteen attempts recorded, none without a loss at a locked corner |
+| settling_fast_hot_low | finals span 1.0 V within 3.15 mV against 3 mV | same crossing, input common mode 50 mV low |
+| fvf_recovery | 43 to 58 ns against the plan's 3 ns | the FVF nodes follow the output common-mode drift in hold |
+| model_fvf_recovery | no term of its own | the slew line and the fitted loop modes stand in, within 3.2 ns of the transistors |
+| crossing_noise_hot_bcs | up to 210.3 uV against 200 uV | bcs passives at 85 C, outside the locked corners |
+| crossing_dc_gain_hot_low_wcs | 62.47 dB against 66 dB | ff with wcs passives at 85 C and 1.08 V, outside the locked corners |
