@@ -2,13 +2,7 @@
 #-----------------------------------------------------------------
 # bench.py  sfdr and agree command benches of the model
 #-----------------------------------------------------------------
-"""Judge the real-number model at the sign-off's corner.
-
-sfdr   model parameters from the transistors, then a coherent tone
-       through the model in Icarus, measured by tools/sfdr.py
-agree  the full-scale settling step on the transistors and on the
-       model at the same corner
-"""
+"""Command benches of the real-number model at the sign-off's corner."""
 
 import argparse
 import os

@@ -224,8 +224,8 @@ def crossing(time, wave, level, start, rising):
 
 
 def swing_parameters(folder, vdd):
-    data = load_table(folder / "swing_wave.txt", 8)
-    time, vout, vsum, ocm, clk, p1, p1eb, p2 = data.T
+    data = load_table(folder / "swing_wave.txt", 7)
+    time, vout, vsum, ocm, clk, p1, p1eb = data.T
     half = vdd / 2
 
     # static error at the end of each 300 ns hold
@@ -261,14 +261,13 @@ def swing_parameters(folder, vdd):
     clock_fall = crossing(time, clk, half, SWING_HOLDS[2][1] - 1e-9, False)
     t_track = crossing(time, p1, half, SWING_HOLDS[2][1] - 1e-9, True) - clock_fall
     vocm = np.mean([np.interp(end - 5e-9, time, ocm) for _, end, _ in SWING_HOLDS])
-    p2_delay = crossing(time, p2, half, last - 1e-9, True) - clock_rise_last
 
     for name, value in (("t_line", t_line), ("t_sample", t_sample), ("t_track", t_track)):
         if not 0 < value < 20e-9:
             raise ExtractError(f"{name} {value * 1e9:.3f} ns out of range")
     return {"gain_a1": a1, "gain_a2": a2, "gain_a3": a3, "slew_rise": slew_rise,
             "slew_fall": slew_fall, "t_line": t_line, "t_sample": t_sample, "t_track": t_track,
-            "vocm": vocm, "p2_delay": p2_delay, "held": held}
+            "vocm": vocm}
 
 
 #-----------------------------------------------------------------

@@ -100,20 +100,18 @@ def write_swing(folder, slew_rise=SLEW_RISE, slew_fall=SLEW_FALL):
     vout = np.zeros_like(time)
     p1 = np.full_like(time, VDD)
     p1eb = np.zeros_like(time)
-    p2 = np.zeros_like(time)
     for start, end, level in extract.SWING_HOLDS:
         edge = start + 0.05e-9
         inside = (time >= edge) & (time < end + 0.05e-9)
         clk[inside] = VDD
         p1[(time >= edge) & (time < end + 1.05e-9)] = 0
         p1eb[(time >= edge + 0.1e-9) & (time < end)] = VDD
-        p2[(time >= edge + 0.8e-9) & (time < end)] = VDD
         rate = slew_rise if level > 0 else slew_fall
         moving = np.clip(time - edge - T_HOLD, 0, None) * rate
         vout[inside] = np.sign(level) * np.minimum(moving[inside], abs(level))
     vsum = A1 * vout + A3 * vout ** 3
     ocm = np.full_like(time, 0.58)
-    np.savetxt(folder / "swing_wave.txt", np.column_stack([time, vout, vsum, ocm, clk, p1, p1eb, p2]))
+    np.savetxt(folder / "swing_wave.txt", np.column_stack([time, vout, vsum, ocm, clk, p1, p1eb]))
 
 
 def test_swing_reads_gain_slew_and_timing(tmp_path):
@@ -148,7 +146,7 @@ def test_swing_without_step_fails(tmp_path):
 def test_swing_missing_column_fails(tmp_path):
     write_swing(tmp_path)
     data = np.loadtxt(tmp_path / "swing_wave.txt")
-    np.savetxt(tmp_path / "swing_wave.txt", data[:, :7])
+    np.savetxt(tmp_path / "swing_wave.txt", data[:, :6])
     with pytest.raises(extract.ExtractError):
         extract.swing_parameters(tmp_path, VDD)
 

@@ -57,9 +57,8 @@ let ocm  = (v(outp) + v(outn)) / 2
 let clk  = v(clk)
 let p1   = v(xdut.p1)
 let p1eb = v(xdut.p1eb)
-let p2   = v(xdut.p2)
 set wr_singlescale
-wrdata swing_wave.txt vout vsum ocm clk p1 p1eb p2
+wrdata swing_wave.txt vout vsum ocm clk p1 p1eb
 echo "swing waves written"
 .endc
 .end
