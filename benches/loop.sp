@@ -42,10 +42,8 @@ vclk    clks  0     dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 
 rclk    clks  clk   50
 
 *-- input at the common mode, 200 ohm per side ---------------------
-* The model's parameters also take the loop at a full-scale hold.
-.param vdiff_in = 0
-vinp    srcp  0     {vdd/2 + vdiff_in/2}
-vinn    srcn  0     {vdd/2 - vdiff_in/2}
+vinp    srcp  0     {vdd/2}
+vinn    srcn  0     {vdd/2}
 rinp    srcp  inp   200
 rinn    srcn  inn   200
 

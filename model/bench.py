@@ -25,10 +25,13 @@ SAMPLES = 1024
 CYCLES = 195
 SOURCE_OHM = 200
 NOISE_SEED = 1
+TONE_AMPLITUDE = 0.5
+AMPLITUDE_TOLERANCE = 0.01
 
 # settle testbench: hold edges, hold ends and long-hold final times, s
 STEPS = ((250.05e-9, 300e-9, 595e-9, "rising"), (350.05e-9, 400e-9, 795e-9, "falling"))
 BAND = 1e-3
+SPAN_TOLERANCE = 2e-3
 
 ICARUS_MINUTES = 10
 
@@ -95,7 +98,7 @@ def settle_time(time, vout, edge, end, final, band=BAND):
     return t[last] + fraction * (t[last + 1] - t[last]) - edge
 
 
-def model_settling(waveform):
+def load_waveform(waveform):
     if not waveform.is_file():
         raise BenchError(f"missing {waveform}")
     try:
@@ -104,9 +107,36 @@ def model_settling(waveform):
         raise BenchError(f"{waveform}: {error}")
     if data.shape[1] != 2:
         raise BenchError(f"{waveform}: expected two columns")
-    time, vout = data.T
-    return {name: settle_time(time, vout, edge, end, np.interp(final_at, time, vout))
-            for edge, end, final_at, name in STEPS}
+    return data.T
+
+
+def finals(time, vout):
+    return {name: float(np.interp(final_at, time, vout)) for _, _, final_at, name in STEPS}
+
+
+def model_settling(waveform):
+    time, vout = load_waveform(waveform)
+    final = finals(time, vout)
+    return {name: settle_time(time, vout, edge, end, final[name]) for edge, end, _, name in STEPS}
+
+
+def tail_difference(model_wave, transistor_wave, start=10e-9):
+    """Largest gap between the two settling errors from 10 ns into each hold to its end."""
+    worst = 0.0
+    waves = [load_waveform(model_wave), load_waveform(transistor_wave)]
+    for edge, end, _, name in STEPS:
+        grid = np.arange(edge + start, end, 0.05e-9)
+        errors = [np.interp(grid, time, vout) - finals(time, vout)[name] for time, vout in waves]
+        worst = max(worst, float(np.max(np.abs(errors[0] - errors[1]))))
+    return worst
+
+
+def span_difference(model_wave, transistor_wave):
+    spans = []
+    for time, vout in (load_waveform(model_wave), load_waveform(transistor_wave)):
+        final = finals(time, vout)
+        spans.append(final["rising"] - final["falling"])
+    return spans[0] - spans[1]
 
 
 def worst_difference(model, transistors):
@@ -139,6 +169,9 @@ def bench_sfdr(folder):
                                            "cycles": CYCLES, "seed": NOISE_SEED,
                                            "source_ohm": SOURCE_OHM})
     measurement = sfdr.measure(sfdr.load_samples(record), cycles=CYCLES)
+    if abs(measurement.amplitude / TONE_AMPLITUDE - 1) > AMPLITUDE_TOLERANCE:
+        raise BenchError(f"the model holds a tone of {measurement.amplitude:.4f} V for one of "
+                         f"{TONE_AMPLITUDE} V, so its spurs are not judged")
 
     track = {round(level, 2): resistance for level, resistance, _ in values["track"]}
     signal = [resistance for level, resistance in track.items() if abs(level) <= 0.25]
@@ -172,7 +205,13 @@ def bench_agree(folder):
               f"model {model[name] * 1e9:.2f} ns")
     name, difference = worst_difference(model, transistors)
     print(f"model and transistors furthest apart on the {name} step, {difference * 1e9:.2f} ns")
+    span = span_difference(waveform, settle / "settle_wave.txt")
+    if abs(span) > SPAN_TOLERANCE:
+        raise BenchError(f"the model's long-hold finals span {span * 1e3:+.2f} mV apart from the "
+                         f"transistors', so its settling is not compared")
+    print(f"long-hold finals span {span * 1e3:+.3f} mV apart from the transistors'")
     print(f"settle_diff_ns = {difference * 1e9:.3f}")
+    print(f"tail_diff_mv = {tail_difference(waveform, settle / 'settle_wave.txt') * 1e3:.3f}")
     print(f"model_settle_ns = {max(model.values()) * 1e9:.3f}")
     print(f"transistor_settle_ns = {max(transistors.values()) * 1e9:.3f}")
 

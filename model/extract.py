@@ -173,38 +173,49 @@ def load_table(path, columns):
 def track_parameters(folder):
     data = load_table(folder / "track_ramp.txt", 7)
     time, level, lag, current, i_cs, i_next, i_load = data.T
+    plate = level - lag
 
-    # ramps of 10 V/us: up from 20 to 90 ns, down from 110 to 180 ns
+    # up from 20 ns and down from 130 ns, each ramp 70 ns with a 40 ns
+    # dwell after it, less 1 ns after every corner of the input
     slope = 1e7
-    up = (time > 21e-9) & (time < 89e-9)
-    down = (time > 111e-9) & (time < 179e-9)
+    corners = np.array([20e-9, 90e-9, 130e-9, 200e-9])
+    clear = np.all(np.abs(time[:, None] - corners - 0.5e-9) > 0.5e-9, axis=1)
+    plate_rate = np.gradient(plate, time)
+    peak = np.max(np.abs(current[clear & (time > 20e-9)]))
+    moving = np.abs(current) > 0.02 * peak
+    up = clear & moving & (time > 20e-9) & (time < 130e-9) & (plate_rate > 0)
+    down = clear & moving & (time > 130e-9) & (plate_rate < 0)
     for ramp in (up, down):
-        if not np.any(ramp) or level[ramp].min() > TRACK_LEVELS[0] or level[ramp].max() < TRACK_LEVELS[-1]:
-            raise ExtractError("the track ramps do not cover the table's levels")
+        if (np.count_nonzero(ramp) < 100 or plate[ramp].min() > TRACK_LEVELS[0]
+                or plate[ramp].max() < TRACK_LEVELS[-1]):
+            raise ExtractError("the plate does not cross every level of the table on both ramps")
+
     def at_level(ramp, target):
-        order = np.argsort(level[ramp])
-        return (np.interp(target, level[ramp][order], lag[ramp][order]),
-                np.interp(target, level[ramp][order], current[ramp][order]))
+        order = np.argsort(plate[ramp])
+        resistance = lag[ramp] / current[ramp]
+        tracked = current[ramp] / plate_rate[ramp]
+        return (np.interp(target, plate[ramp][order], resistance[order]),
+                np.interp(target, plate[ramp][order], tracked[order]))
 
-    rows = []
-    for target in TRACK_LEVELS:
-        lag_up, current_up = at_level(up, target)
-        lag_down, current_down = at_level(down, target)
-        resistance = (lag_up - lag_down) / (current_up - current_down)
-        tracked = (current_up - current_down) / (2 * slope)
-        rows.append((target, resistance, tracked))
+    # capacitor copies, mean of both ramps' middles
+    middle_up = (time > 40e-9) & (time < 70e-9)
+    middle_down = (time > 150e-9) & (time < 180e-9)
 
-    # capacitor copies, mean of both ramps
     def capacitance(current_copy):
-        return (np.mean(current_copy[up]) - np.mean(current_copy[down])) / (2 * slope)
+        return (np.mean(current_copy[middle_up]) - np.mean(current_copy[middle_down])) / (2 * slope)
 
     cs = capacitance(i_cs)
     c_hold = capacitance(i_next) + 2 * capacitance(i_load)
-    table = [(target, resistance, tracked - cs) for target, resistance, tracked in rows]
-    for target, resistance, junction in table:
-        if not (0 < resistance < 1e9 and cs + junction > 0):
+    table = []
+    for target in TRACK_LEVELS:
+        resistance_up, tracked_up = at_level(up, target)
+        resistance_down, tracked_down = at_level(down, target)
+        resistance = (resistance_up + resistance_down) / 2
+        junction = (tracked_up + tracked_down) / 2 - cs
+        if not (0 < resistance < 1e9 and 0 < cs + junction < 100 * cs):
             raise ExtractError(f"track level {target:+.2f} V: resistance {resistance:.4g} ohm, "
                                f"junction {junction:.4g} F out of range")
+        table.append((target, resistance, junction))
     return {"cs": cs, "c_hold": c_hold, "track": table}
 
 
@@ -224,23 +235,23 @@ def crossing(time, wave, level, start, rising):
 
 
 def swing_parameters(folder, vdd):
-    data = load_table(folder / "swing_wave.txt", 7)
-    time, vout, vsum, ocm, clk, p1, p1eb = data.T
+    data = load_table(folder / "swing_wave.txt", 6)
+    time, vout, ocm, clk, p1, p1eb = data.T
     half = vdd / 2
 
-    # static error at the end of each 300 ns hold
-    held = [(np.interp(end - 5e-9, time, vout), np.interp(end - 5e-9, time, vsum))
-            for _, end, _ in SWING_HOLDS]
-    outputs = np.array([out for out, _ in held])
-    errors = np.array([error for _, error in held])
+    # static error of the held output against the input, at the end of
+    # each 300 ns hold, as a cubic in the output with its zero removed
+    held = [np.interp(end - 5e-9, time, vout) for _, end, _ in SWING_HOLDS]
+    outputs = np.array(held)
+    errors = np.array([level for _, _, level in SWING_HOLDS]) - outputs
     zero = np.interp(0.0, outputs, errors)
-    a1, a2, a3 = np.linalg.lstsq(np.vstack([outputs, outputs ** 2, outputs ** 3]).T,
-                                 errors - zero, rcond=None)[0]
+    error_1, error_2, error_3 = np.linalg.lstsq(np.vstack([outputs, outputs ** 2, outputs ** 3]).T,
+                                                errors - zero, rcond=None)[0]
 
     # slew between 40 and 80 % of each full-scale step, past the feedthrough kick
     first, last = SWING_HOLDS[0][0], SWING_HOLDS[-1][0]
-    final_fall = held[0][0]
-    final_rise = held[-1][0]
+    final_fall = held[0]
+    final_rise = held[-1]
     rise_40 = crossing(time, vout, 0.4 * final_rise, last, True)
     rise_80 = crossing(time, vout, 0.8 * final_rise, last, True)
     fall_40 = crossing(time, vout, 0.4 * final_fall, first, False)
@@ -265,7 +276,7 @@ def swing_parameters(folder, vdd):
     for name, value in (("t_line", t_line), ("t_sample", t_sample), ("t_track", t_track)):
         if not 0 < value < 20e-9:
             raise ExtractError(f"{name} {value * 1e9:.3f} ns out of range")
-    return {"gain_a1": a1, "gain_a2": a2, "gain_a3": a3, "slew_rise": slew_rise,
+    return {"static_error": (error_1, error_2, error_3), "slew_rise": slew_rise,
             "slew_fall": slew_fall, "t_line": t_line, "t_sample": t_sample, "t_track": t_track,
             "vocm": vocm}
 
@@ -387,9 +398,9 @@ UNITS = (
     ("t_sample",     "s",     "clock rise to the sampling instant"),
     ("t_hold",       "s",     "clock rise to the start of the hold loop"),
     ("t_track",      "s",     "clock fall to the start of track"),
-    ("gain_a1",      "",      "OTA input against output, linear"),
-    ("gain_a2",      "1/V",   "OTA input against output, square"),
-    ("gain_a3",      "1/V2",  "OTA input against output, cube"),
+    ("gain_a1",      "",      "static error times beta, linear"),
+    ("gain_a2",      "1/V",   "static error times beta, square"),
+    ("gain_a3",      "1/V2",  "static error times beta, cube"),
 )
 
 
@@ -438,6 +449,10 @@ def extract(out):
     values["phase_margin"] = figure(log, "pm_deg", folder)
     values["ugf"] = figure(log, "ugf_mhz", folder) * 1e6
     values.update(loop_parameters(folder, values["ugf"], values["phase_margin"]))
+
+    # the model carries the static error as g(vo) / beta
+    for order, error in enumerate(values["static_error"], start=1):
+        values[f"gain_a{order}"] = values["beta"] * error
 
     # the model's slew line starts one group delay of its loop after t_hold
     values["t_hold"] = values["t_line"] - values["group_delay"]

@@ -64,7 +64,7 @@ module step_tb;
     endtask
 
     //-- input ---------------------------------------------------------
-    // changed in hold, so each sample sees the level of its own period
+    // changed as each track starts, so each sample sees its own period's level
     task automatic drive_input;
         #100 vin = -SWING;
         #100 vin =  SWING;

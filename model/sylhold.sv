@@ -494,9 +494,11 @@ module sylhold #(
     //==================================================================
     // noise
     //==================================================================
-    // kT/C of both sampling capacitors, then of the hold loop on both loads
+    // kT/C of both sampling capacitors, then of the hold loop on both
+    // loads. The charge sampled on Cs and the summing node reaches the
+    // output through Cs alone, so both terms carry 1/beta.
     function automatic real noise_rms;
-        return $sqrt(2.0 * BOLTZMANN * (temp + KELVIN) * (1.0 / cs + 1.0 / (beta * c_hold)));
+        return $sqrt(2.0 * BOLTZMANN * (temp + KELVIN) / beta * (1.0 / cs + 1.0 / c_hold));
     endfunction
 
     function automatic real noise_draw;

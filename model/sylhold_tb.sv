@@ -100,7 +100,7 @@ module sylhold_tb;
     endfunction
 
     function automatic real kt_c_sigma(input real temp, input real cs, input real beta, input real c_hold);
-        return $sqrt(2.0 * BOLTZMANN * (temp + 273.15) / cs + 2.0 * BOLTZMANN * (temp + 273.15) / (beta * c_hold));
+        return $sqrt(2.0 * BOLTZMANN * (temp + 273.15) / (beta * cs) + 2.0 * BOLTZMANN * (temp + 273.15) / (beta * c_hold));
     endfunction
 
     // noise-free held value: vo = vin + offset - g(vo) / beta

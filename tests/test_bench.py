@@ -131,3 +131,37 @@ def test_transistor_log_read():
            "final values 0.4993 V and -0.4994 V, span error 0.0013 V\n")
     settled = bench.transistor_settling(log, ROOT)
     assert settled == {"rising": pytest.approx(21.3272e-9), "falling": pytest.approx(19.8754e-9)}
+
+
+#-- finals and tails against the transistors ---------------------------
+def write_wave(path, tau, final_rise=0.5, final_fall=-0.5):
+    time = np.arange(0, 800e-9, 0.05e-9)
+    vout = np.zeros_like(time)
+    for edge, stop, value in ((250.05e-9, 300e-9, final_rise), (350.05e-9, 400e-9, final_fall),
+                              (450.05e-9, 600e-9, final_rise), (650.05e-9, 800e-9, final_fall)):
+        inside = (time >= edge) & (time < stop)
+        vout[inside] = value * (1 - np.exp(-(time[inside] - edge) / tau))
+    np.savetxt(path, np.column_stack([time, vout]), header="time_s vout_diff")
+    return path
+
+
+def test_span_difference_sign_and_size(tmp_path):
+    model = write_wave(tmp_path / "model.txt", 3e-9, 0.5, -0.499)
+    transistors = write_wave(tmp_path / "transistors.txt", 3e-9, 0.499, -0.499)
+    assert bench.span_difference(model, transistors) == pytest.approx(1e-3, abs=1e-6)
+    assert bench.span_difference(transistors, model) == pytest.approx(-1e-3, abs=1e-6)
+
+
+def test_tail_difference_known_gap(tmp_path):
+    model = write_wave(tmp_path / "model.txt", 2e-9)
+    transistors = write_wave(tmp_path / "transistors.txt", 4e-9)
+    # the gap from 10 ns on is largest at 10 ns
+    expected = 0.5 * (np.exp(-10 / 4) - np.exp(-10 / 2))
+    assert bench.tail_difference(model, transistors) == pytest.approx(expected, rel=1e-2)
+    assert bench.tail_difference(transistors, model) == pytest.approx(expected, rel=1e-2)
+
+
+def test_tail_difference_missing_file_fails(tmp_path):
+    model = write_wave(tmp_path / "model.txt", 2e-9)
+    with pytest.raises(bench.BenchError):
+        bench.tail_difference(model, tmp_path / "absent.txt")

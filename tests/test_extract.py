@@ -28,15 +28,23 @@ def junction(level):
 
 #-- track ramps -------------------------------------------------------
 def write_track(folder, flip_sign=False):
-    time = np.arange(0, 200e-9, 0.05e-9)
-    level = np.interp(time, [0, 20e-9, 90e-9, 110e-9, 180e-9, 200e-9],
+    # the plate follows the input through R(plate) into Cs + Cj(plate)
+    step = 0.01e-9
+    fine = np.arange(0, 240e-9, step)
+    level = np.interp(fine, [0, 20e-9, 90e-9, 130e-9, 200e-9, 240e-9],
                       [-0.35, -0.35, 0.35, 0.35, -0.35, -0.35])
-    rate = np.gradient(level, time)
-    current = (CS + junction(level)) * rate
-    lag = resistance(level) * current
+    plate = np.empty_like(fine)
+    plate[0] = level[0]
+    for index in range(1, len(fine)):
+        tau = resistance(plate[index - 1]) * (CS + junction(plate[index - 1]))
+        plate[index] = level[index] + (plate[index - 1] - level[index]) * np.exp(-step / tau)
+    current = (level - plate) / resistance(plate)
+    lag = level - plate
     if flip_sign:
         lag = -lag
-    table = np.column_stack([time, level, lag, current, CS * rate, C_NEXT * rate, C_LOAD * rate])
+    rate = np.gradient(level, fine)
+    keep = slice(None, None, 5)
+    table = np.column_stack([fine, level, lag, current, CS * rate, C_NEXT * rate, C_LOAD * rate])[keep]
     np.savetxt(folder / "track_ramp.txt", table)
 
 
@@ -66,7 +74,7 @@ def test_track_with_lag_of_wrong_sign_fails(tmp_path):
 def test_track_ramp_short_of_the_levels_fails(tmp_path):
     write_track(tmp_path)
     data = np.loadtxt(tmp_path / "track_ramp.txt")
-    data[:, 1] *= 0.8
+    data[:, 1:3] *= 0.8
     np.savetxt(tmp_path / "track_ramp.txt", data)
     with pytest.raises(extract.ExtractError):
         extract.track_parameters(tmp_path)
@@ -91,11 +99,19 @@ VDD = 1.2
 T_HOLD = 2.5e-9
 SLEW_RISE = 60e6
 SLEW_FALL = 40e6
-A1, A3 = 1.3e-4, 4.5e-5
+ERROR_1, ERROR_3 = 1.3e-3, 4.5e-3
+
+
+def held_output(level):
+    # vout + E(vout) = level, E = e1 v + e3 v^3
+    vout = level
+    for _ in range(50):
+        vout = level - ERROR_1 * vout - ERROR_3 * vout ** 3
+    return vout
 
 
 def write_swing(folder, slew_rise=SLEW_RISE, slew_fall=SLEW_FALL):
-    time = np.arange(0, 1950e-9, 0.05e-9)
+    time = np.arange(0, 2050e-9, 0.05e-9)
     clk = np.zeros_like(time)
     vout = np.zeros_like(time)
     p1 = np.full_like(time, VDD)
@@ -107,19 +123,20 @@ def write_swing(folder, slew_rise=SLEW_RISE, slew_fall=SLEW_FALL):
         p1[(time >= edge) & (time < end + 1.05e-9)] = 0
         p1eb[(time >= edge + 0.1e-9) & (time < end)] = VDD
         rate = slew_rise if level > 0 else slew_fall
+        final = held_output(level)
         moving = np.clip(time - edge - T_HOLD, 0, None) * rate
-        vout[inside] = np.sign(level) * np.minimum(moving[inside], abs(level))
-    vsum = A1 * vout + A3 * vout ** 3
+        vout[inside] = np.sign(final) * np.minimum(moving[inside], abs(final))
     ocm = np.full_like(time, 0.58)
-    np.savetxt(folder / "swing_wave.txt", np.column_stack([time, vout, vsum, ocm, clk, p1, p1eb]))
+    np.savetxt(folder / "swing_wave.txt", np.column_stack([time, vout, ocm, clk, p1, p1eb]))
 
 
 def test_swing_reads_gain_slew_and_timing(tmp_path):
     write_swing(tmp_path)
     values = extract.swing_parameters(tmp_path, VDD)
-    assert values["gain_a1"] == pytest.approx(A1, rel=1e-3)
-    assert values["gain_a3"] == pytest.approx(A3, rel=1e-2)
-    assert abs(values["gain_a2"]) < 1e-3 * A1
+    error_1, error_2, error_3 = values["static_error"]
+    assert error_1 == pytest.approx(ERROR_1, rel=1e-3)
+    assert error_3 == pytest.approx(ERROR_3, rel=1e-2)
+    assert abs(error_2) < 1e-3 * ERROR_1
     assert values["slew_rise"] == pytest.approx(SLEW_RISE, rel=1e-2)
     assert values["slew_fall"] == pytest.approx(SLEW_FALL, rel=1e-2)
     assert values["t_line"] == pytest.approx(T_HOLD, abs=0.05e-9)
@@ -146,7 +163,7 @@ def test_swing_without_step_fails(tmp_path):
 def test_swing_missing_column_fails(tmp_path):
     write_swing(tmp_path)
     data = np.loadtxt(tmp_path / "swing_wave.txt")
-    np.savetxt(tmp_path / "swing_wave.txt", data[:, :6])
+    np.savetxt(tmp_path / "swing_wave.txt", data[:, :5])
     with pytest.raises(extract.ExtractError):
         extract.swing_parameters(tmp_path, VDD)
 

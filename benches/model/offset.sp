@@ -35,10 +35,11 @@ let start = v(xdut.vbcm2)[0]
 alterparam cm2_start = $&start
 reset
 
-* four periods, the last hold ends at 400 ns
-tran 0.1n 400n 0 0.2n
+* Ten periods, because the output common mode still moves 20 mV
+* after four at slow_cold and takes the offset with it.
+tran 0.1n 1000n 0 0.2n
 let vout = v(outp) - v(outn)
-meas tran offset_v find vout at=395n
+meas tran offset_v find vout at=995n
 echo "offset_v = $&offset_v"
 .endc
 .end

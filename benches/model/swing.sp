@@ -1,4 +1,4 @@
-sylhold model swing: held output, summing-node error, slew, tail and phase timing
+sylhold model swing: held output, slew and phase timing
 *-----------------------------------------------------------------
 * swing.sp  long holds over the output range, two full-scale steps
 *-----------------------------------------------------------------
@@ -6,7 +6,7 @@ sylhold model swing: held output, summing-node error, slew, tail and phase timin
 .include cells/sylhold.spice
 .include benches/nextstage.spice
 
-* The summing-node difference is a fraction of a millivolt.
+* The static error is a fraction of a millivolt.
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 *-- supply and reference -------------------------------------------
@@ -52,13 +52,12 @@ reset
 
 tran 0.1n 2050n 0 0.1n
 let vout = v(outp) - v(outn)
-let vsum = v(xdut.sump) - v(xdut.sumn)
 let ocm  = (v(outp) + v(outn)) / 2
 let clk  = v(clk)
 let p1   = v(xdut.p1)
 let p1eb = v(xdut.p1eb)
 set wr_singlescale
-wrdata swing_wave.txt vout vsum ocm clk p1 p1eb
+wrdata swing_wave.txt vout ocm clk p1 p1eb
 echo "swing waves written"
 .endc
 .end
