@@ -45,7 +45,7 @@ each one. No limit of the specification was eased.
        Their gate load is budgeted in the phase drivers.
      - switch sweep (``make sweep``), sfdr row at every corner, whose
        command bench prints the gate's mid-rail resistance and spread. The
-       model reads 69.0 dB at slow_cold and 74.5 to 79.4 dB at the other
+       model reads 68.7 dB at slow_cold and 72.9 to 79.4 dB at the other
        corners (``signoff sim signoff/sylhold.toml sfdr agree --samples 0``,
        extracted core)
    * - 3
@@ -297,3 +297,103 @@ asked for a change.
      - none
      - None. The noise testbench counts them.
      - noise
+
+4. Review of the model
+======================
+
+The model changes the plan, because its hold loop takes the loop gain as
+measured instead of a two-pole loop from the phase margin. It was reviewed
+by a reader with no part in it, given the specification, the plan's model
+section and the change. The reviewer read the model, the extraction, the
+command benches and the SFDR measurement, reran the model in Icarus on the
+stored parameters and ran short ngspice decks of their own, but not the
+sign-off. The table below gives each finding with its failing case, the fix
+taken and the run that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Neither command bench looked at the held level. A model whose outputs
+       carry half the held value still read 77.56 dB and 2.77 ns at tt, and
+       one whose loop is a hundred times too slow still read 77.55 dB.
+     - medium
+     - The sfdr bench fails when the held tone is more than 1 % off the
+       input's 0.5 V, and the agree bench fails when the model's long-hold
+       finals span more than 2 mV apart from the transistors'.
+     - sfdr and model_agreement at every corner, tests/test_bench.py
+   * - M2
+     - The agreement row cannot tell a right hold loop from a wrong one. With
+       the loop's crossover a third higher it still passes at every corner,
+       and with no loop modes at all it fails only at slow_hot, because the
+       slew line from the swing testbench sets most of the settling time. The
+       transistors themselves settle up to 4.2 ns apart between the swing
+       and settle testbenches at slow_cold.
+     - medium
+     - None to the row, which is the specification's. The loop modes are held
+       by the fit's own check against the loop testbench (crossover within
+       5 %, margin within 3 degrees). The agree bench also prints tail_diff_mv,
+       the largest gap between the model's and the transistors' settling
+       errors from 10 ns into each hold, which gates nothing.
+     - model_agreement, loop testbench figures in every parameter file
+   * - M3
+     - The model's sampled kT/C term was 2kT/Cs. The charge sampled on Cs
+       and the summing node reaches the output through Cs alone, so the
+       term is 2kT/(beta Cs), as in the noise testbench.
+     - medium
+     - Both kT/C terms carry 1/beta in the model and its testbench. The
+       model still carries kT/C alone, so its noise stays below the noise
+       row's estimate, which adds the OTA's own noise from .noise.
+     - tests/test_model.py (start-up case against the stated sigma)
+   * - M4
+     - The model's static error came from the summing-node voltage and was a
+       quarter to a third of the transistors' (long-hold finals span error
+       0.25 mV in the model against 1.11 mV on the transistors at tt).
+     - medium
+     - The static error is taken from the held outputs of the swing
+       testbench against their inputs, and the model carries it as g(vo)/beta.
+     - agree bench span check at every corner
+   * - M5
+     - A pole-zero doublet below the fit's band (0.3 MHz) is not seen by the
+       fit's checks, while its slow tail would set settling.
+     - low
+     - None. The loop testbench shows no such doublet at the four corners,
+       and only the settling and agreement rows would notice one.
+     - settling, model_agreement
+   * - M6
+     - Under the planted input-gate fault at slow_cold the tracking table read
+       a resistance that falls and rises again and a negative junction
+       capacitance, because the ramp was too fast for that gate.
+     - low
+     - The resistance and tracked capacitance are now read at each instant
+       against the plate's own level (lag over current, current over the
+       plate's slope), with dwells at the ramp ends, and the extraction fails
+       when the plate misses a level of the table. The fault is now a width
+       slip whose gate the ramp can read (design note on the model's input-gate
+       fault).
+     - tests/test_extract.py, sfdr fault
+   * - M7
+     - The offset was read 395 ns into the run, before the output common mode
+       had settled (-1.500 mV against -1.315 mV later at slow_cold).
+     - low
+     - The offset testbench runs ten periods and reads at 995 ns.
+     - parameter files of the sfdr and agree benches
+   * - M8
+     - A comment in the loop testbench said the model takes the loop at full
+       scale, which it does not.
+     - low
+     - The comment and its unused parameter are removed.
+     - none needed
+   * - M9
+     - The sfdr and agree benches each run the whole extraction, about four
+       of their five and a half minutes, at every corner.
+     - low
+     - None. The command benches share no results by rule. CI prints its run
+       time.
+     - CI run time

@@ -58,9 +58,9 @@ source, written by `make results` from the runs' reports.
 | startup | at most 5 us | 1.35 us | slow_hot | extracted | met |
 | noise | at most 200 uV | 194.68 uV | slow_hot | extracted | met |
 | power | at most 2.8 mW | 1.065 mW | tt | extracted | met |
-| sfdr | at least 66 dB | 69.00 dB | slow_cold | model | met |
-| sfdr_stretch | at least 72 dB | 69.00 dB | slow_cold | model | missed (stretch) |
-| model_agreement | at most 5 ns | 3.198 ns | fast_cold | model against extracted | met |
+| sfdr | at least 66 dB | 68.69 dB | slow_cold | model | met |
+| sfdr_stretch | at least 72 dB | 68.69 dB | slow_cold | model | missed (stretch) |
+| model_agreement | at most 5 ns | 3.216 ns | fast_cold | model against extracted | met |
 | settling_fast_hot_low | at most 40 ns | 50 ns | ff, cm_offset -0.05 | extracted | missed |
 | fvf_phase_margin_fast_hot_low | at least 45 deg | 52.89 deg | tt | schematic | met |
 | dc_gain_fast_hot_low | at least 66 dB | 64.71 dB | ff | extracted | missed |

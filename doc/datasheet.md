@@ -159,17 +159,22 @@ gives each corner.
 
 | Corner | SFDR | Gate at mid-rail | Gate spread | Model settling | Transistor settling | Apart |
 |---|---|---|---|---|---|---|
-| tt | 77.56 dB | 29.4 ohm | 147 % | 19.93 ns | 21.33 ns | 1.67 ns |
-| slow_cold | 69.00 dB | 67.7 ohm | 195 % | 29.18 ns | 26.52 ns | 2.66 ns |
-| slow_hot | 74.49 dB | 58.9 ohm | 129 % | 30.17 ns | 28.58 ns | 2.39 ns |
-| fast_cold | 79.37 dB | 15.4 ohm | 157 % | 15.51 ns | 18.57 ns | 3.20 ns |
+| tt | 77.49 dB | 29.4 ohm | 147 % | 19.98 ns | 21.33 ns | 1.70 ns |
+| slow_cold | 68.69 dB | 67.7 ohm | 195 % | 29.26 ns | 26.52 ns | 2.74 ns |
+| slow_hot | 72.87 dB | 58.9 ohm | 129 % | 30.24 ns | 28.58 ns | 2.45 ns |
+| fast_cold | 79.36 dB | 15.4 ohm | 157 % | 15.55 ns | 18.57 ns | 3.22 ns |
 
 The sfdr row (at least 66 dB) is met at every corner. Its stretch row (72 dB)
 is missed at slow_cold, where the third harmonic of the tracking path sets
 the figure. The gate spread is the range of the input gate's resistance over
 the input levels, as a share of its mid-rail value. The model_agreement row
 (at most 5 ns apart) is met at every corner. The settling columns give the
-worse of the two step signs, and the last column the worse difference.
+worse of the two step signs, and the last column the worse difference. The
+row is set mostly by the slew line, which the model takes from a transistor
+step of the same kind, so it cannot tell a right hold loop from a wrong one
+by itself. The loop modes are held to the loop testbench's crossover and
+margin when they are fitted (section 5). The model's long-hold finals lie
+within 0.54 mV of the transistors' at every corner.
 
 ### 4.4 Curves
 
@@ -212,7 +217,7 @@ edge plus a delay taken from the transistors.
 |---|---|---|
 | track | dvb/dt = (vin - vb) / ((Rsource + R(vb)) (Cs + Cj(vb))) per side | R and Cj against level, Cs |
 | sampling | vheld = vbp - vbn + noise at t_sample after clk rises | t_sample |
-| kT/C | sigma^2 = 2kT/Cs + 2kT/(beta Chold), seeded Gaussian | Cs, Chold, beta, temp |
+| kT/C | sigma^2 = 2kT/(beta Cs) + 2kT/(beta Chold), seeded Gaussian | Cs, Chold, beta, temp |
 | hold target | vt = vheld - g(vo)/beta + offset, g = a1 vo + a2 vo^2 + a3 vo^3 | a1, a2, a3, beta, offset |
 | hold loop | dw/dt = 2 pi f0 (vt - vo), held within -slew_fall and slew_rise | loop_ugf, slew rates, t_hold |
 | hold poles | vo = R(s) w, R(s) a sum of modes r/(s - p), R(0) = 1 | loop modes |
@@ -223,19 +228,20 @@ being judged, as listed below.
 
 | Parameter | Testbench | Method |
 |---|---|---|
-| R, Cj against level | benches/model/track.sp | the whole circuit held in track by its own phase generator, both inputs ramped at 10 V/us, R as lag over current and Cj as current over slope less Cs |
+| R, Cj against level | benches/model/track.sp | the whole circuit held in track by its own phase generator, both inputs ramped at 10 V/us with dwells at the ends, R as lag over current and Cj as current over the plate's slope less Cs, at each instant against the plate's level, mean of both ramps |
 | Cs, Chold | benches/model/track.sp | copies of the netlist's sampling, output-load and next-stage capacitors under the same ramp |
-| a1, a2, a3 | benches/model/swing.sp | summing-node difference against output at the end of five 300 ns holds from -0.5 to 0.5 V, cubic fit |
+| a1, a2, a3 | benches/model/swing.sp | held output's error against its input at the end of five 300 ns holds from -0.5 to 0.5 V, cubic fit less its value at zero, times beta |
 | slew rates | benches/model/swing.sp | 40 to 80 % slope of the two full-scale steps, each after a hold of the other sign |
 | t_hold, t_sample, t_track, vocm | benches/model/swing.sp | where the slew line leaves zero less the loop's group delay, the top-plate phase, the input-gate phase, output common mode in hold |
 | beta, loop_ugf, loop modes | benches/loop.sp | loop gain in hold, fitted with five zeros and six poles from 0.3 MHz to 2 GHz, held to the testbench's crossover within 5 % and its margin within 3 deg |
-| offset | benches/model/offset.sp | held output at zero input with the kit's mismatch sections, seed 11 |
+| offset | benches/model/offset.sp | held output at zero input after ten periods, with the kit's mismatch sections and seed 11 |
 
 The hold poles take the loop gain as measured rather than a two-pole fit to
 its phase margin, because the loop gain has a doublet below the crossover
-whose slow tail sets the settling at the slow corners. A two-pole loop missed
-the transistors' settling by 6.8 ns at slow_hot and 7.9 ns at slow_cold (see
-the design note on the model's hold loop).
+whose slow tail sets the settling at the slow corners. In a Python replica of
+the model's equations a two-pole loop missed the transistors' settling by
+6.8 ns at slow_hot and 7.9 ns at slow_cold (design note on the model's hold
+loop).
 
 The model's own testbench, `model/sylhold_tb.sv`, runs in Icarus
 (`iverilog -g2012`) from the pytest `tests/test_model.py`. A known step must
@@ -246,7 +252,15 @@ the first three holds. `model/tone_tb.sv` writes the held samples of a
 coherent tone (195 cycles in 1024 samples) and `model/step_tb.sv` the
 settling step of the transistor testbench. `tools/sfdr.py` measures SFDR
 from a held record with a rectangular window, excluding DC, and fails on a
-missing, empty, non-numeric or non-coherent record.
+missing, empty, non-numeric or non-coherent record. The sfdr bench fails
+when the held tone is more than 1 % off the input's 0.5 V amplitude, and the
+agree bench when the model's long-hold finals span more than 2 mV apart from
+the transistors'. The agree bench also prints tail_diff_mv, the largest gap
+between the two settling errors from 10 ns into each hold, which gates
+nothing.
+
+The model's noise is kT/C alone, as specified. It is 135 uV at tt against the
+noise row's estimate of 187 uV, which adds the OTA's own noise from .noise.
 
 ## 6 Sizes
 
@@ -330,8 +344,8 @@ Four faults are planted by the sign-off in a copy of the project, each a
 patch in `tests/faults/`. One wires the Miller capacitors past their nulling
 resistors and must fail the phase-margin row. One feeds the p2b driver from
 the p2 tap of the phase generator and must fail the typical function row. One
-ties the input gates' PMOS gates to vdd, so only the NMOS halves track, and
-must fail the model's sfdr row (it reads 51.5 dB at tt). One drops a row of
+draws the input gate's PMOS a tenth as wide, so the tracking resistance climbs
+with level, and must fail the model's sfdr row. One drops a row of
 substrate ties from the drawn core and must fail its DRC.
 
 ## 9 Open items
