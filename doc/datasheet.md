@@ -159,10 +159,10 @@ gives each corner.
 
 | Corner | SFDR | Gate at mid-rail | Gate spread | Model settling | Transistor settling | Apart |
 |---|---|---|---|---|---|---|
-| tt | 77.49 dB | 29.4 ohm | 147 % | 19.98 ns | 21.33 ns | 1.70 ns |
+| tt | 77.50 dB | 29.4 ohm | 147 % | 19.98 ns | 21.33 ns | 1.70 ns |
 | slow_cold | 68.69 dB | 67.7 ohm | 195 % | 29.26 ns | 26.52 ns | 2.74 ns |
-| slow_hot | 72.87 dB | 58.9 ohm | 129 % | 30.24 ns | 28.58 ns | 2.45 ns |
-| fast_cold | 79.36 dB | 15.4 ohm | 157 % | 15.55 ns | 18.57 ns | 3.22 ns |
+| slow_hot | 72.88 dB | 58.9 ohm | 129 % | 30.24 ns | 28.58 ns | 2.45 ns |
+| fast_cold | 79.35 dB | 15.4 ohm | 157 % | 15.55 ns | 18.57 ns | 3.22 ns |
 
 The sfdr row (at least 66 dB) is met at every corner. Its stretch row (72 dB)
 is missed at slow_cold, where the third harmonic of the tracking path sets
@@ -189,7 +189,11 @@ The differential loop gain in hold is plotted below at the four corners
 ![Differential loop gain in hold](img/loop_gain.png)
 
 The spectrum below is the model's held output for a 1.904 MHz tone of 1.0 Vpp
-at tt, 1024 samples, with the parameters of that corner (`make plots`).
+at tt, 1024 samples, with the parameters of that corner. It was drawn by
+`tools/plots.py --spectrum` from the record of a
+`signoff sim signoff/sylhold.toml sfdr agree --samples 0` run with a 20 ps
+model step, which reads 77.49 dB there against 77.50 dB at the 50 ps step
+that the tone testbench now takes (`make plots` redraws it).
 
 ![Model SFDR spectrum](img/sfdr_spectrum.png)
 
@@ -345,7 +349,8 @@ patch in `tests/faults/`. One wires the Miller capacitors past their nulling
 resistors and must fail the phase-margin row. One feeds the p2b driver from
 the p2 tap of the phase generator and must fail the typical function row. One
 draws the input gate's PMOS a tenth as wide, so the tracking resistance climbs
-with level, and must fail the model's sfdr row. One drops a row of
+with level, and must fail the model's sfdr row (it reads 50.45 dB at slow_cold
+and misses at three corners in CI). One drops a row of
 substrate ties from the drawn core and must fail its DRC.
 
 ## 9 Open items
