@@ -111,6 +111,8 @@ def write_deck(bench, folder, header, netlist, params=None):
     """The bench with the corner's header and netlist in place of its own cells."""
     lines = (ROOT / bench).read_text().splitlines()
     listed = {f"cells/{cell}.spice" for cell in LISTED}
+    params = params or {}
+    replaced = dict.fromkeys(params, 0)
     body = []
     for line in lines[1:]:
         words = line.split()
@@ -118,12 +120,19 @@ def write_deck(bench, folder, header, netlist, params=None):
             if words[1] in listed:
                 continue
             line = f".include {ROOT / words[1]}"
-        for name, value in (params or {}).items():
-            line = re.sub(rf"\b{name}\s*=\s*\S+", f"{name} = {value}", line) if line.startswith(".param") else line
+        if line.startswith(".param"):
+            for name, value in params.items():
+                line, count = re.subn(rf"\b{name}\s*=\s*\S+", f"{name} = {value}", line)
+                replaced[name] += count
         body.append(line)
+    unset = [name for name, count in replaced.items() if count != 1]
+    if unset:
+        raise ExtractError(f"{bench} does not set {', '.join(unset)} once on a .param line")
     deck = [lines[0], f".include {header}", f".include {netlist}"] + body
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    if not os.environ.get("PDK_ROOT"):
+        raise ExtractError("PDK_ROOT is not set, so the kit's .spiceinit cannot be read")
     spiceinit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\nset numdgt=10\n")
     return folder / "run.sp"
@@ -457,7 +466,8 @@ def extract(out):
     # the model's slew line starts one group delay of its loop after t_hold
     values["t_hold"] = values["t_line"] - values["group_delay"]
     if values["t_hold"] <= 0:
-        raise ExtractError(f"the hold loop would start {values['t_hold'] * 1e9:.2f} ns after the clock")
+        raise ExtractError(f"the hold loop would start {values['t_hold'] * 1e9:.2f} ns from the clock "
+                           f"edge, not after it")
 
     folder = out / "offset"
     folder.mkdir(parents=True, exist_ok=True)

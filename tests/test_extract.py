@@ -256,3 +256,23 @@ def test_loop_fit_against_other_crossing_fails(tmp_path):
 def test_loop_missing_table_fails(tmp_path):
     with pytest.raises(extract.ExtractError):
         extract.loop_parameters(tmp_path, 50e6, 60)
+
+
+#-- decks -------------------------------------------------------------
+def test_deck_sets_every_capacitor_size(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("* kit\n")
+    sizes = {"cs_w": "1u", "cs_l": "2u", "next_w": "3u", "next_l": "4u", "load_w": "5u", "load_l": "6u"}
+    deck = extract.write_deck("benches/model/track.sp", tmp_path / "run", "h.spice", "n.spice", sizes)
+    text = deck.read_text()
+    assert all(f"{name} = {value}" in text for name, value in sizes.items())
+    assert ".include cells/" not in text and "cells/sampler.spice" not in text
+
+
+def test_deck_with_unknown_parameter_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(extract.ExtractError):
+        extract.write_deck("benches/model/track.sp", tmp_path / "run", "h.spice", "n.spice",
+                           {"cs_width": "1u"})
