@@ -186,54 +186,31 @@ echo "Cs $&cs_pf pF, feedback factor $&beta, sampled kT/C $&ktc_uv uV rms"
 noise v(outp,outn) vinp dec 20 1k 10g 1
 let vn_ota = onoise_total
 
-*-- contributions by group -----------------------------------------
+*-- nulling resistors ---------------------------------------------
 * The per-source totals carry dots, spaces and repeated names, so
-* they are written out and summed by instance path with sed. Lines
-* naming a device alone are skipped, because the OSDI models list
-* their own sources under the device as well. The core's resistors
-* are its nulling resistors, found by kind, so that group holds on
-* the drawn core too. The stage groups need the OTA's instance names,
-* which only the schematic keeps, so on the drawn core every core
-* transistor falls in the rest of the core and the stages read zero.
+* they are written out and summed with sed. Lines naming a device
+* alone are skipped, because the OSDI models list their own sources
+* under the device as well. The core's resistors are its nulling
+* resistors, found by kind, so that the check holds on the drawn
+* core too. tools/noise_groups.py reads the same file afterwards and
+* groups the rest by the devices' nets.
 print all > noise_totals.txt
 echo "noise groups" > noise_groups.sp
 echo ".control" >> noise_groups.sp
-echo "let first = 0" >> noise_groups.sp
-echo "let second = 0" >> noise_groups.sp
 echo "let nulling = 0" >> noise_groups.sp
-echo "let core = 0" >> noise_groups.sp
-echo "let other = 0" >> noise_groups.sp
-shell sh -c "sed -E -n -e 's/^onoise_total_n[.]xdut[.]xcore[.][^=]*[.]nr1_[^=]* = (.*)/let nulling = nulling + (\\1)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.]([^=]*[.])?xota[.]xm[np]2[^=]*[.]nsg13_lv_[np]mos_[^=]* = (.*)/let second = second + (\\2)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.]([^=]*[.])?xota[.][^=]*[.]nsg13_lv_[np]mos_[^=]* = (.*)/let first = first + (\\2)^2/p' -e 's/^onoise_total_n[.]xdut[.]xcore[.][^=]*[.]nsg13_lv_[np]mos_[^=]* = (.*)/let core = core + (\\1)^2/p' -e 's/^onoise_total_n[.]x(dut|next)[.][^=]*[.]n(sg13_lv_[np]mos|r1)_[^=]* = (.*)/let other = other + (\\3)^2/p' noise_totals.txt >> noise_groups.sp"
+shell sh -c "sed -E -n -e 's/^onoise_total_n[.]xdut[.]xcore[.][^=]*[.]nr1_[^=]* = (.*)/let nulling = nulling + (\\1)^2/p' noise_totals.txt >> noise_groups.sp"
 echo ".endc" >> noise_groups.sp
 source noise_groups.sp
 
-*-- total and shares ----------------------------------------------
-let vn_groups = sqrt(first + second + nulling + core + other)
-let vn_bench = sqrt(abs(vn_ota^2 - vn_groups^2))
+*-- total ----------------------------------------------------------
 let ktc = const.ktc
 let total = sqrt(vn_ota^2 + ktc^2)
-let var = total^2
-let share_ktc     = 100 * ktc^2 / var
-let share_first   = 100 * first / var
-let share_second  = 100 * second / var
-let share_nulling = 100 * nulling / var
-let share_core    = 100 * core / var
-let share_other   = 100 * other / var
-let uv_ota     = vn_ota * 1e6
-let uv_first   = sqrt(first) * 1e6
-let uv_second  = sqrt(second) * 1e6
+let share_ktc = 100 * ktc^2 / total^2
+let uv_ota = vn_ota * 1e6
 let uv_nulling = sqrt(nulling) * 1e6
-let uv_core    = sqrt(core) * 1e6
-let uv_other   = sqrt(other) * 1e6
-let uv_bench   = vn_bench * 1e6
 echo "hold circuit noise from 1 kHz to 10 GHz: $&uv_ota uV rms"
 echo "share of the variance: sampled kT/C $&share_ktc %"
-echo "share of the variance: first stage $&uv_first uV, $&share_first %"
-echo "share of the variance: second stage $&uv_second uV, $&share_second %"
-echo "share of the variance: nulling resistors $&uv_nulling uV, $&share_nulling %"
-echo "share of the variance: core transistors not matched to a stage by name (all of them on the extracted core) $&uv_core uV, $&share_core %"
-echo "share of the variance: switches, bias and phases $&uv_other uV, $&share_other %"
-echo "not in any group (bench elements): $&uv_bench uV"
+echo "nulling resistors $&uv_nulling uV"
 
 if const.op_bad gt 0
   echo "operating point is more than 10 mV or 1 % of supply current from the hold levels, no figure"
