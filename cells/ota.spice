@@ -78,16 +78,21 @@ xmp2n   outn   cm2    pn2    vdd  sg13_lv_pmos  w=120u  l=0.45u ng=15
 xmp2nb  pn2    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.13u ng=15
 
 *-- miller compensation --------------------------------------------
+* Cc is about 2.8 pF, a sixth above the first cut, which takes the
+* first stage's share of the hold noise down and pays for the phase
+* that the larger output load below costs.
 xrzp    o1p    rcp    vss         rppd          w=2u    l=8u
-xccp    rcp    outp               cap_cmim      w=40u   l=40u
+xccp    rcp    outp               cap_cmim      w=43u   l=43u
 xrzn    o1n    rcn    vss         rppd          w=2u    l=8u
-xccn    rcn    outn               cap_cmim      w=40u   l=40u
+xccn    rcn    outn               cap_cmim      w=43u   l=43u
 
 *-- differential output load ---------------------------------------
 * Holds the outputs against switch and resistor noise above the loop
 * bandwidth, where the loop no longer sets their impedance. Placed
 * across the outputs, so it counts twice and stays out of the common
-* mode loop.
-xcld    outp   outn               cap_cmim      w=22.5u l=22.5u
+* mode loop. At 32 um it is twice the first cut, which brings the
+* estimate at 85 C with bcs passives under 200 uV while settling at
+* slow_hot stays near 32 ns.
+xcld    outp   outn               cap_cmim      w=32u   l=32u
 
 .ends ota
