@@ -82,16 +82,16 @@ crossings: layout
 	    --corners "$(CROSSINGS)" --cm-corners "$(CROSSINGS_CM)" \
 	    --benches "$(CROSSING_BENCHES)" --jobs $(CROSSING_JOBS)
 
-# Datasheet curves, drawn from fresh settle, loop and sfdr runs. The
+# Datasheet curves, drawn from fresh settle, loop and model runs. The
 # sim commands may end non-zero on the crossing rows that miss, so the
 # plot scripts check for every file they need.
 plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) settle loop --samples 0 -j 4 --out build/plots || true
-	signoff sim $(CONFIG) sfdr --corner tt --samples 0 --out build/plots_model || true
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/plots_model || true
 	$(PYTHON) tools/plots.py --runs build/plots/spec --out doc/img
-	$(PYTHON) tools/plots.py --spectrum build/plots_model/spec/sfdr/tt/tone/held.txt \
+	$(PYTHON) tools/plots.py --spectrum build/plots_model/spec/model/tt/tone/held.txt \
 	    --cycles 195 --out doc/img
 	$(PYTHON_EXE) tools/layout_png.py build/gds/core.gds --cell core --out doc/img/core_layout.png
 

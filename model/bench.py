@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 #-----------------------------------------------------------------
-# bench.py  sfdr and agree command benches of the model
+# bench.py  model command bench at the sign-off's corner
 #-----------------------------------------------------------------
-"""Command benches of the real-number model at the sign-off's corner."""
+"""Model SFDR at three input centres and settling against the transistors."""
 
 import argparse
 import os
@@ -10,6 +10,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time as clock
 
 import numpy as np
 
@@ -27,6 +28,12 @@ SOURCE_OHM = 200
 NOISE_SEED = 1
 TONE_AMPLITUDE = 0.5
 AMPLITUDE_TOLERANCE = 0.01
+HIGHEST_ORDER = 15
+
+# input centres from vdd/2: figure, run folder, offset in V
+TONES = (("sfdr_db", "tone", 0.0), ("sfdr_cm_low_db", "tone_cm_low", -0.05),
+         ("sfdr_cm_high_db", "tone_cm_high", 0.05))
+INPUT_SPAN = 0.25
 
 # settle testbench: hold edges, hold ends and long-hold final times, s
 STEPS = ((250.05e-9, 300e-9, 595e-9, "rising"), (350.05e-9, 400e-9, 795e-9, "falling"))
@@ -158,77 +165,141 @@ def transistor_settling(log, folder):
 
 
 #-----------------------------------------------------------------
-# Benches
+# Tones and input gate
 #-----------------------------------------------------------------
 
-def bench_sfdr(folder):
-    values = extract.extract(folder / "params")
-    params = folder / "params" / "sylhold.params"
-    record = folder / "tone" / "held.txt"
-    run_model("tone_tb", folder / "tone", {"params": params, "out": record, "samples": SAMPLES,
-                                           "cycles": CYCLES, "seed": NOISE_SEED,
-                                           "source_ohm": SOURCE_OHM})
+def tone_measurement(record):
     measurement = sfdr.measure(sfdr.load_samples(record), cycles=CYCLES)
     if abs(measurement.amplitude / TONE_AMPLITUDE - 1) > AMPLITUDE_TOLERANCE:
         raise BenchError(f"the model holds a tone of {measurement.amplitude:.4f} V for one of "
-                         f"{TONE_AMPLITUDE} V, so its spurs are not judged")
-
-    track = {round(level, 2): resistance for level, resistance, _ in values["track"]}
-    signal = [resistance for level, resistance in track.items() if abs(level) <= 0.25]
-    spread = (max(signal) - min(signal)) / track[0.0] * 100
-    print(f"tone {CYCLES} cycles in {SAMPLES} samples, spur at bin {measurement.spur_bin} "
-          f"({measurement.spur_dbc:.2f} dBc)")
-    print(f"input gate {track[0.0]:.2f} ohm at mid-rail, {min(signal):.2f} to {max(signal):.2f} ohm "
-          f"over the input range")
-    print(f"sfdr_db = {measurement.sfdr_db:.2f}")
-    print(f"gate_mid_ohm = {track[0.0]:.3f}")
-    print(f"gate_spread_pct = {spread:.2f}")
+                         f"{TONE_AMPLITUDE} V in {record}, so its spurs are not judged")
+    return measurement
 
 
-def bench_agree(folder):
-    corner = extract.corner_from_environment()
-    extract.extract(folder / "params")
-    params = folder / "params" / "sylhold.params"
+def harmonic_order(spur_bin, cycles, samples, highest=HIGHEST_ORDER):
+    """Lowest harmonic of the tone that folds onto the bin, None if none up to highest."""
+    if not 0 < spur_bin <= samples // 2:
+        raise BenchError(f"spur bin {spur_bin} lies outside 1 to {samples // 2}")
+    for order in range(2, highest + 1):
+        alias = order * cycles % samples
+        if min(alias, samples - alias) == spur_bin:
+            return order
+    return None
 
+
+def gate_span(track, centre, half_span=INPUT_SPAN):
+    """Gate resistance at an input centre, and its least and greatest over the input's span."""
+    levels = np.array([level for level, _, _ in track], dtype=float)
+    ohms = np.array([resistance for _, resistance, _ in track], dtype=float)
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(ohms)):
+        raise BenchError("the tracking table is not a rising list of levels")
+    low, high = centre - half_span, centre + half_span
+    if levels[0] > low + 1e-9 or levels[-1] < high - 1e-9:
+        raise BenchError(f"the tracking table spans {levels[0]:+.2f} to {levels[-1]:+.2f} V, "
+                         f"short of {low:+.2f} to {high:+.2f} V")
+    inside = ohms[(levels >= low - 1e-9) & (levels <= high + 1e-9)]
+    return float(np.interp(centre, levels, ohms)), float(inside.min()), float(inside.max())
+
+
+#-----------------------------------------------------------------
+# Bench
+#-----------------------------------------------------------------
+
+def run_tones(folder, params):
+    """SFDR of the held tone at each input centre."""
+    results = []
+    for name, run, offset in TONES:
+        record = folder / run / "held.txt"
+        started = clock.monotonic()
+        run_model("tone_tb", folder / run, {"params": params, "out": record, "samples": SAMPLES,
+                                             "cycles": CYCLES, "seed": NOISE_SEED,
+                                             "source_ohm": SOURCE_OHM, "cm_offset": offset})
+        results.append((name, offset, tone_measurement(record), clock.monotonic() - started))
+    return results
+
+
+def compare_settling(folder, corner, params):
+    """Settling of the model's step against the transistors' settle testbench."""
     settle = folder / "settle"
+    started = clock.monotonic()
     log = extract.run_ngspice(extract.write_deck("benches/settle.sp", settle, corner["header"],
                                                  corner["netlist"]))
+    deck_seconds = clock.monotonic() - started
     transistors = transistor_settling(log, settle)
 
     waveform = folder / "step" / "step_wave.txt"
+    started = clock.monotonic()
     run_model("step_tb", folder / "step", {"params": params, "out": waveform,
                                            "source_ohm": SOURCE_OHM})
+    step_seconds = clock.monotonic() - started
     model = model_settling(waveform)
+    span = span_difference(waveform, settle / "settle_wave.txt")
+    if abs(span) > SPAN_TOLERANCE:
+        raise BenchError(f"the model's long-hold finals span {span * 1e3:+.2f} mV apart from the "
+                         f"transistors', so its settling is not compared")
+    tail = tail_difference(waveform, settle / "settle_wave.txt")
+    return transistors, model, span, tail, deck_seconds, step_seconds
 
+
+def bench_model(folder):
+    corner = extract.corner_from_environment()
+    started = clock.monotonic()
+    values = extract.extract(folder / "params")
+    extract_seconds = clock.monotonic() - started
+    params = folder / "params" / "sylhold.params"
+
+    # input gate over each input's span
+    gates = [gate_span(values["track"], offset) for _, _, offset in TONES]
+    for (_, _, offset), (middle, least, greatest) in zip(TONES, gates):
+        print(f"input gate about {offset:+.2f} V: {middle:.2f} ohm at the centre, {least:.2f} to "
+              f"{greatest:.2f} ohm over +/-{INPUT_SPAN:.2f} V")
+
+    # tones
+    tones = run_tones(folder, params)
+    for name, offset, measurement, _ in tones:
+        order = harmonic_order(measurement.spur_bin, CYCLES, SAMPLES)
+        kind = f"harmonic {order}" if order else f"no harmonic up to {HIGHEST_ORDER}"
+        print(f"tone about {offset:+.2f} V, {CYCLES} cycles in {SAMPLES} samples: largest spur at "
+              f"bin {measurement.spur_bin}, {kind}, {measurement.spur_dbc:.2f} dBc")
+    for name, _, measurement, _ in tones:
+        print(f"{name} = {measurement.sfdr_db:.2f}")
+    middle, least, greatest = gates[0]
+    print(f"gate_mid_ohm = {middle:.3f}")
+    print(f"gate_spread_pct = {(greatest - least) / middle * 100:.2f}")
+    print(f"gate_max_ohm = {max(gate[2] for gate in gates):.3f}")
+
+    # settling against the transistors
+    transistors, model, span, tail, deck_seconds, step_seconds = compare_settling(folder, corner,
+                                                                                  params)
     for name in ("rising", "falling"):
         print(f"{name} step: transistors {transistors[name] * 1e9:.2f} ns, "
               f"model {model[name] * 1e9:.2f} ns")
     name, difference = worst_difference(model, transistors)
     print(f"model and transistors furthest apart on the {name} step, {difference * 1e9:.2f} ns")
-    span = span_difference(waveform, settle / "settle_wave.txt")
-    if abs(span) > SPAN_TOLERANCE:
-        raise BenchError(f"the model's long-hold finals span {span * 1e3:+.2f} mV apart from the "
-                         f"transistors', so its settling is not compared")
     print(f"long-hold finals span {span * 1e3:+.3f} mV apart from the transistors'")
     print(f"settle_diff_ns = {difference * 1e9:.3f}")
-    print(f"tail_diff_mv = {tail_difference(waveform, settle / 'settle_wave.txt') * 1e3:.3f}")
+    print(f"tail_diff_mv = {tail * 1e3:.3f}")
     print(f"model_settle_ns = {max(model.values()) * 1e9:.3f}")
     print(f"transistor_settle_ns = {max(transistors.values()) * 1e9:.3f}")
 
+    # run times, for the CI budget
+    steps = ", ".join(f"{step} {seconds:.1f}" for step, seconds in values["seconds"].items())
+    tone_times = ", ".join(f"{offset:+.2f} V {seconds:.1f}" for _, offset, _, seconds in tones)
+    print(f"run time: extraction {extract_seconds:.1f} s ({steps}), tones {tone_times} s, "
+          f"settle deck {deck_seconds:.1f} s, model step {step_seconds:.1f} s")
+
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=("sfdr", "agree"))
-    args = parser.parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
         print("bench: SIGNOFF_DIR is not an existing folder", file=sys.stderr)
         return 2
     try:
-        {"sfdr": bench_sfdr, "agree": bench_agree}[args.bench](folder)
+        bench_model(folder)
     except (extract.ExtractError, sfdr.SfdrError, BenchError) as error:
-        print(f"bench {args.bench}: {error}", file=sys.stderr)
+        print(f"bench model: {error}", file=sys.stderr)
         return 2
     return 0
 

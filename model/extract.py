@@ -4,8 +4,8 @@
 #-----------------------------------------------------------------
 """Run the model testbenches on the transistors and write a parameter file.
 
-Called by the sfdr and agree command benches with the corner that the
-sign-off sets in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+Called by the model command bench with the corner that the sign-off
+sets in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
 import argparse
@@ -15,6 +15,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -27,7 +28,12 @@ LISTED = ("bias", "core", "sampler", "phasegen")
 MISMATCH_SEED = 11
 
 # levels of the tracking table, V from half the supply
-TRACK_LEVELS = np.round(np.arange(-0.30, 0.3001, 0.05), 2)
+TRACK_LEVELS = np.round(np.arange(-0.40, 0.4001, 0.05), 2)
+
+# input ramps of the tracking testbench: start, length and dwell, s
+RAMP_START = 20e-9
+RAMP_TIME  = 90e-9
+RAMP_DWELL = 40e-9
 
 # holds of the swing testbench: start, end, input level
 SWING_HOLDS = ((250e-9, 550e-9, -0.5), (600e-9, 900e-9, -0.25), (950e-9, 1250e-9, 0.0),
@@ -184,16 +190,17 @@ def track_parameters(folder):
     time, level, lag, current, i_cs, i_next, i_load = data.T
     plate = level - lag
 
-    # up from 20 ns and down from 130 ns, each ramp 70 ns with a 40 ns
-    # dwell after it, less 1 ns after every corner of the input
+    # each ramp followed by its dwell, less 1 ns after every corner of
+    # the input
     slope = 1e7
-    corners = np.array([20e-9, 90e-9, 130e-9, 200e-9])
+    fall_start = RAMP_START + RAMP_TIME + RAMP_DWELL
+    corners = np.array([RAMP_START, RAMP_START + RAMP_TIME, fall_start, fall_start + RAMP_TIME])
     clear = np.all(np.abs(time[:, None] - corners - 0.5e-9) > 0.5e-9, axis=1)
     plate_rate = np.gradient(plate, time)
-    peak = np.max(np.abs(current[clear & (time > 20e-9)]))
+    peak = np.max(np.abs(current[clear & (time > RAMP_START)]))
     moving = np.abs(current) > 0.02 * peak
-    up = clear & moving & (time > 20e-9) & (time < 130e-9) & (plate_rate > 0)
-    down = clear & moving & (time > 130e-9) & (plate_rate < 0)
+    up = clear & moving & (time > RAMP_START) & (time < fall_start) & (plate_rate > 0)
+    down = clear & moving & (time > fall_start) & (plate_rate < 0)
     for ramp in (up, down):
         if (np.count_nonzero(ramp) < 100 or plate[ramp].min() > TRACK_LEVELS[0]
                 or plate[ramp].max() < TRACK_LEVELS[-1]):
@@ -206,9 +213,9 @@ def track_parameters(folder):
         return (np.interp(target, plate[ramp][order], resistance[order]),
                 np.interp(target, plate[ramp][order], tracked[order]))
 
-    # capacitor copies, mean of both ramps' middles
-    middle_up = (time > 40e-9) & (time < 70e-9)
-    middle_down = (time > 150e-9) & (time < 180e-9)
+    # capacitor copies, mean of the middle third of both ramps
+    middle_up = np.abs(time - (RAMP_START + RAMP_TIME / 2)) < RAMP_TIME / 6
+    middle_down = np.abs(time - (fall_start + RAMP_TIME / 2)) < RAMP_TIME / 6
 
     def capacitance(current_copy):
         return (np.mean(current_copy[middle_up]) - np.mean(current_copy[middle_down])) / (2 * slope)
@@ -440,20 +447,25 @@ def write_parameters(path, corner, values):
 def extract(out):
     corner = corner_from_environment()
     out = pathlib.Path(out)
-    values = {"vdd": corner["vdd"], "temp": corner["temp"]}
+    values = {"vdd": corner["vdd"], "temp": corner["temp"], "seconds": {}}
+
+    def timed(name, deck):
+        started = time.monotonic()
+        log = run_ngspice(deck)
+        values["seconds"][name] = time.monotonic() - started
+        return log
 
     folder = out / "track"
-    deck = write_deck("benches/model/track.sp", folder, corner["header"], corner["netlist"],
-                      capacitor_sizes(corner["netlist"]))
-    run_ngspice(deck)
+    timed("track", write_deck("benches/model/track.sp", folder, corner["header"], corner["netlist"],
+                              capacitor_sizes(corner["netlist"])))
     values.update(track_parameters(folder))
 
     folder = out / "swing"
-    run_ngspice(write_deck("benches/model/swing.sp", folder, corner["header"], corner["netlist"]))
+    timed("swing", write_deck("benches/model/swing.sp", folder, corner["header"], corner["netlist"]))
     values.update(swing_parameters(folder, corner["vdd"]))
 
     folder = out / "loop"
-    log = run_ngspice(write_deck("benches/loop.sp", folder, corner["header"], corner["netlist"]))
+    log = timed("loop", write_deck("benches/loop.sp", folder, corner["header"], corner["netlist"]))
     values["beta"] = figure(log, "beta", folder)
     values["phase_margin"] = figure(log, "pm_deg", folder)
     values["ugf"] = figure(log, "ugf_mhz", folder) * 1e6
@@ -473,7 +485,7 @@ def extract(out):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "mismatch_header.spice"
     header.write_text(mismatch_header(corner["header"], MISMATCH_SEED))
-    log = run_ngspice(write_deck("benches/model/offset.sp", folder, header, corner["netlist"]))
+    log = timed("offset", write_deck("benches/model/offset.sp", folder, header, corner["netlist"]))
     values["offset"] = figure(log, "offset_v", folder)
 
     write_parameters(out / "sylhold.params", corner["corner"], values)

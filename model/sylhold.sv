@@ -306,23 +306,15 @@ module sylhold #(
         for (int index = 0; index < mode_count; index++)
             mode_weight[index] = (mode_pole_im[index] > 0.0) ? 2.0 : 1.0;
 
-        // Segment k lies between table levels k-1 and k, and the two end
-        // segments hold the end values. Each is stored as base + slope *
-        // level, source resistance and cs included.
-        for (int index = 0; index <= track_count; index++) begin
-            if (index == 0 || index == track_count) begin
-                segment_ohm_slope[index] = 0.0;
-                segment_cap_slope[index] = 0.0;
-                segment_ohm[index]       = source_ohm + track_ohm[index == 0 ? 0 : track_count - 1];
-                segment_cap[index]       = cs + track_cj[index == 0 ? 0 : track_count - 1];
-            end else begin
-                segment_ohm_slope[index] = (track_ohm[index] - track_ohm[index - 1])
-                                         / (track_level[index] - track_level[index - 1]);
-                segment_cap_slope[index] = (track_cj[index] - track_cj[index - 1])
-                                         / (track_level[index] - track_level[index - 1]);
-                segment_ohm[index]       = source_ohm + track_ohm[index - 1] - segment_ohm_slope[index] * track_level[index - 1];
-                segment_cap[index]       = cs + track_cj[index - 1] - segment_cap_slope[index] * track_level[index - 1];
-            end
+        // Segment k lies between table levels k-1 and k, stored as base +
+        // slope * level, source resistance and cs included.
+        for (int index = 1; index < track_count; index++) begin
+            segment_ohm_slope[index] = (track_ohm[index] - track_ohm[index - 1])
+                                     / (track_level[index] - track_level[index - 1]);
+            segment_cap_slope[index] = (track_cj[index] - track_cj[index - 1])
+                                     / (track_level[index] - track_level[index - 1]);
+            segment_ohm[index]       = source_ohm + track_ohm[index - 1] - segment_ohm_slope[index] * track_level[index - 1];
+            segment_cap[index]       = cs + track_cj[index - 1] - segment_cap_slope[index] * track_level[index - 1];
         end
 
         state_time = $realtime;
@@ -346,15 +338,20 @@ module sylhold #(
     //==================================================================
     // track
     //==================================================================
-    // R and Cj are linear in the plate's level between table levels and
-    // held at the ends. Each plate keeps its segment and the segment's
-    // bounds, and the table is searched only when the level leaves them,
-    // because every variable read is slow in Icarus.
+    // R and Cj are linear in the plate's level between table levels.
+    // Each plate keeps its segment and the segment's bounds, and the
+    // table is searched only when the level leaves them, because every
+    // variable read is slow in Icarus. A level beyond the table stops the
+    // run, because holding the end values would hide a gate that the
+    // extraction never measured there.
     task automatic find_segment(input real level, output int index, output real below, output real above);
-        index = 0;
-        while (index < track_count && level > track_level[index]) index++;
-        below = (index == 0) ? -1.0e300 : track_level[index - 1];
-        above = (index == track_count) ? 1.0e300 : track_level[index];
+        if (level < track_level[0] || level > track_level[track_count - 1])
+            $fatal(1, "sylhold: plate %+.4f V from vdd/2 at %.3f ns lies outside the tracking table (%+.3f to %+.3f V)",
+                   level, $realtime, track_level[0], track_level[track_count - 1]);
+        index = 1;
+        while (index < track_count - 1 && level > track_level[index]) index++;
+        below = track_level[index - 1];
+        above = track_level[index];
     endtask
 
     // dvb/dt = (vin - vb) / tau, tau = (Rsource + R) (cs + Cj), per plate,

@@ -15,11 +15,12 @@ module tone_tb;
 
     logic  clk = 1'b0;
     real   inp, inn, outp, outn;
-    string params_file, out_file;
+    string params_file, out_file, cm_text;
     int    samples    = 1024;
     int    cycles     = 195;
     int    seed       = 1;
     real   source_ohm = 200.0;
+    real   cm_offset  = 0.0;
     real   fin;
     int    out;
 
@@ -34,6 +35,10 @@ module tone_tb;
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("source_ohm=%f", source_ohm));
+        if ($value$plusargs("cm_offset=%s", cm_text)) begin
+            if (!dut.is_number(cm_text)) $fatal(1, "tone_tb: +cm_offset='%s' is not a number", cm_text);
+            cm_offset = cm_text.atoreal();
+        end
         if (samples < 2 || cycles < 1 || 2 * cycles >= samples)
             $fatal(1, "tone_tb: need 0 < cycles < samples / 2, got %0d cycles in %0d samples", cycles, samples);
 
@@ -41,8 +46,8 @@ module tone_tb;
         fin = cycles * 1.0e9 / (samples * PERIOD_NS);
         out = $fopen(out_file, "w");
         if (out == 0) $fatal(1, "tone_tb: cannot write %s", out_file);
-        $display("tone_tb: fin %.6f MHz, %0d cycles in %0d samples, source %.1f ohm, seed %0d",
-                 fin * 1.0e-6, cycles, samples, source_ohm, seed);
+        $display("tone_tb: fin %.6f MHz, %0d cycles in %0d samples, source %.1f ohm, seed %0d, input centre %+.4f V from vdd/2",
+                 fin * 1.0e-6, cycles, samples, source_ohm, seed, cm_offset);
 
         fork
             drive_input();
@@ -56,7 +61,7 @@ module tone_tb;
     // Updates fall halfway between model steps to keep the two apart.
     task automatic drive_input;
         real middle, omega;
-        middle = dut.vdd / 2.0;
+        middle = dut.vdd / 2.0 + cm_offset;
         omega  = 2.0 * PI * fin * 1.0e-9;
         inp    = middle;
         inn    = middle;

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------
-# test_bench.py  settling measurement of the agree bench
+# test_bench.py  measurements of the model bench
 #-----------------------------------------------------------------
 import math
 import pathlib
@@ -165,3 +165,91 @@ def test_tail_difference_missing_file_fails(tmp_path):
     model = write_wave(tmp_path / "model.txt", 2e-9)
     with pytest.raises(bench.BenchError):
         bench.tail_difference(model, tmp_path / "absent.txt")
+
+
+#-- spur order ----------------------------------------------------------
+def test_harmonic_order_of_folded_spurs():
+    # 195 cycles in 1024 samples: second at 390, third folds to 439, fifth to 49
+    assert bench.harmonic_order(390, 195, 1024) == 2
+    assert bench.harmonic_order(439, 195, 1024) == 3
+    assert bench.harmonic_order(49, 195, 1024) == 5
+
+
+def test_spur_of_no_low_harmonic_reads_none():
+    assert bench.harmonic_order(1, 195, 1024) is None
+
+
+@pytest.mark.parametrize("spur_bin", [0, 513, -3])
+def test_spur_bin_outside_the_spectrum_fails(spur_bin):
+    with pytest.raises(bench.BenchError):
+        bench.harmonic_order(spur_bin, 195, 1024)
+
+
+#-- input gate over the span ------------------------------------------
+def gate_table(ohms_at):
+    levels = np.round(np.arange(-0.40, 0.4001, 0.05), 2)
+    return [(level, ohms_at(level), 0.5e-12) for level in levels]
+
+
+def test_gate_span_known_answer():
+    # peak of 150 ohm at +0.30 V, inside the high centre's span only
+    table = gate_table(lambda level: 150.0 if abs(level - 0.30) < 1e-9 else 60.0 + 100 * level)
+    assert bench.gate_span(table, 0.0) == pytest.approx((60.0, 35.0, 85.0))
+    assert bench.gate_span(table, 0.05) == pytest.approx((65.0, 40.0, 150.0))
+    assert bench.gate_span(table, -0.05) == pytest.approx((55.0, 30.0, 80.0))
+
+
+def test_gate_span_picks_the_worst_either_way():
+    rising = gate_table(lambda level: 60.0 + 100 * level)
+    falling = gate_table(lambda level: 60.0 - 100 * level)
+    assert bench.gate_span(rising, 0.0)[1:] == pytest.approx((35.0, 85.0))
+    assert bench.gate_span(falling, 0.0)[1:] == pytest.approx((35.0, 85.0))
+    assert bench.gate_span(rising, 0.05)[2] == pytest.approx(90.0)
+    assert bench.gate_span(falling, 0.05)[2] == pytest.approx(80.0)
+
+
+def test_gate_span_beyond_the_table_fails():
+    table = [row for row in gate_table(lambda level: 60.0) if abs(row[0]) <= 0.25 + 1e-9]
+    assert bench.gate_span(table, 0.0) == pytest.approx((60.0, 60.0, 60.0))
+    with pytest.raises(bench.BenchError):
+        bench.gate_span(table, 0.05)
+
+
+def test_gate_span_of_garbled_table_fails():
+    table = gate_table(lambda level: 60.0)
+    with pytest.raises(bench.BenchError):
+        bench.gate_span(table[::-1], 0.0)
+    table[8] = (table[8][0], float("nan"), table[8][2])
+    with pytest.raises(bench.BenchError):
+        bench.gate_span(table, 0.0)
+
+
+#-- held tone ---------------------------------------------------------
+def write_tone(path, amplitude=0.5, second_dbc=-70.0):
+    index = np.arange(bench.SAMPLES)
+    phase = 2 * np.pi * bench.CYCLES * index / bench.SAMPLES
+    record = amplitude * np.sin(phase) + amplitude * 10 ** (second_dbc / 20) * np.sin(2 * phase)
+    np.savetxt(path, record)
+    return path
+
+
+def test_tone_measurement_known_spur(tmp_path):
+    measurement = bench.tone_measurement(write_tone(tmp_path / "held.txt"))
+    assert measurement.sfdr_db == pytest.approx(70.0, abs=0.01)
+    assert measurement.spur_bin == 390
+
+
+def test_tone_of_wrong_amplitude_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.tone_measurement(write_tone(tmp_path / "held.txt", amplitude=0.25))
+    with pytest.raises(bench.BenchError):
+        bench.tone_measurement(write_tone(tmp_path / "held.txt", amplitude=1.0))
+
+
+def test_missing_or_garbled_tone_fails(tmp_path):
+    with pytest.raises(bench.sfdr.SfdrError):
+        bench.tone_measurement(tmp_path / "absent.txt")
+    path = tmp_path / "held.txt"
+    path.write_text("0.1\n0.2 0.3\n")
+    with pytest.raises(bench.sfdr.SfdrError):
+        bench.tone_measurement(path)

@@ -30,9 +30,9 @@ def junction(level):
 def write_track(folder, flip_sign=False):
     # the plate follows the input through R(plate) into Cs + Cj(plate)
     step = 0.01e-9
-    fine = np.arange(0, 240e-9, step)
-    level = np.interp(fine, [0, 20e-9, 90e-9, 130e-9, 200e-9, 240e-9],
-                      [-0.35, -0.35, 0.35, 0.35, -0.35, -0.35])
+    fine = np.arange(0, 280e-9, step)
+    level = np.interp(fine, [0, 20e-9, 110e-9, 150e-9, 240e-9, 280e-9],
+                      [-0.45, -0.45, 0.45, 0.45, -0.45, -0.45])
     plate = np.empty_like(fine)
     plate[0] = level[0]
     for index in range(1, len(fine)):

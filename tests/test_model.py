@@ -147,3 +147,46 @@ def test_tone_bench_writes_one_value_per_sample(tmp_path):
     assert all(math.isfinite(value) for value in values)
     assert 0.45 < max(values) <= 0.51
     assert -0.51 <= min(values) < -0.45
+
+
+#-- input centre and the tracking table -------------------------------
+@pytest.fixture(scope="module")
+def tone_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tone_tb")
+    return folder, build(folder, "tone_tb")
+
+
+def run_tone(tone_bench, case, offset):
+    folder, image = tone_bench
+    out = os.path.join(str(folder), f"{case}_{offset}.txt")
+    result = simulate(folder, image, f"+params={os.path.join(CASES, case + '.params')}",
+                      f"+out={out}", "+samples=64", "+cycles=5", f"+cm_offset={offset}")
+    return result, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("offset", ["0.05", "-0.05"])
+def test_tone_within_the_table_runs(tone_bench, offset):
+    result, report = run_tone(tone_bench, "model_tt", offset)
+    assert result.returncode == 0, report
+    assert f"input centre {float(offset):+.4f} V from vdd/2" in report, report
+
+
+def test_tone_above_the_table_is_fatal(tone_bench):
+    result, report = run_tone(tone_bench, "model_tt", "0.1")
+    assert result.returncode != 0, report
+    assert "outside the tracking table (-0.300 to +0.300 V)" in report, report
+
+
+# The table reaches +0.40 V but only -0.30 V, so the centre's sign decides.
+def test_tone_centre_moves_the_plate_its_own_way(tone_bench):
+    result, report = run_tone(tone_bench, "model_table_high", "0.1")
+    assert result.returncode == 0, report
+    result, report = run_tone(tone_bench, "model_table_high", "-0.1")
+    assert result.returncode != 0, report
+    assert "plate -0.3" in report and "outside the tracking table" in report, report
+
+
+def test_garbled_centre_is_fatal(tone_bench):
+    result, report = run_tone(tone_bench, "model_tt", "0.05V")
+    assert result.returncode != 0, report
+    assert "'0.05V' is not a number" in report, report

@@ -30,7 +30,7 @@ SOURCES = {
               "with its parameters taken from transistor runs of the same\n"
               "corner (the core extracted from its layout, the other blocks\n"
               "from their schematics), so the sign-off writes 'on the\n"
-              "schematic'. The agree bench also runs the transistors'\n"
+              "schematic'. The model bench also runs the transistors'\n"
               "settling step. The table below gives each such row with the\n"
               "worst figure over its corners and the run that made it."),
     "not built": ("Not built",

@@ -20,13 +20,15 @@ vclk    clks  0     0
 rclk    clks  clk   50
 
 *-- input ramps, both sides, straight from the source --------------
-* Each side ramps 0.7 V at 10 V/us up, dwells, then ramps down. The
+* Each side ramps 0.9 V at 10 V/us up, dwells, then ramps down. The
 * gate carries the tracked capacitance's current, so R = lag / current
 * and the tracked capacitance is current over the plate's slope, both
 * at each instant. The dwells let a slow gate's plate reach the ends.
+* The ramps pass +/-0.4 V, because a plate starts each track from its
+* output and the input centre may lie 50 mV off half the supply.
 .param vcm   = {vdd/2}
 .param slope = 1e7
-vx      x     0     pwl(0 -0.35 20n -0.35 90n 0.35 130n 0.35 200n -0.35 240n -0.35)
+vx      x     0     pwl(0 -0.45 20n -0.45 110n 0.45 150n 0.45 240n -0.45 280n -0.45)
 einp    srcp  0     vol='vcm + v(x)'
 einn    srcn  0     vol='vcm - v(x)'
 vsrcp   srcp  inp   0
@@ -57,7 +59,7 @@ let start = v(xdut.vbcm2)[0]
 alterparam cm2_start = $&start
 reset
 
-tran 0.05n 240n 0 0.1n
+tran 0.05n 280n 0 0.1n
 let level   = v(x)
 let lag     = v(inp) - v(xdut.xsamp.botp)
 let current = i(vsrcp)

@@ -7,7 +7,7 @@ Their command benches run the real-number model in Icarus,
 with its parameters taken from transistor runs of the same
 corner (the core extracted from its layout, the other blocks
 from their schematics), so the sign-off writes 'on the
-schematic'. The agree bench also runs the transistors'
+schematic'. The model bench also runs the transistors'
 settling step. The table below gives each such row with the
 worst figure over its corners and the run that made it.
 
