@@ -256,7 +256,7 @@ def bench_model(folder):
 
     # tones
     tones = run_tones(folder, params)
-    for name, offset, measurement, _ in tones:
+    for _, offset, measurement, _ in tones:
         order = harmonic_order(measurement.spur_bin, CYCLES, SAMPLES)
         kind = f"harmonic {order}" if order else f"no harmonic up to {HIGHEST_ORDER}"
         print(f"tone about {offset:+.2f} V, {CYCLES} cycles in {SAMPLES} samples: largest spur at "
