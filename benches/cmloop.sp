@@ -13,13 +13,13 @@ sylhold cmloop: common-mode loop gains in hold, Tian probes at cm1 and cm2
 * Both loops can only be opened inside the core, so this testbench
 * builds the core from the schematic ota and cmfb even once the core
 * is drawn. cm1 is split into the trim gates (port cm1) and the cmfb
-* diode (cm1d), cm2 into the output pmos gates (cm2g) and the
-* switched-capacitor node (port cm2). The probes sit in here too.
-.subckt core_open inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
+* diode (cm1d), cm2 into the output pmos gates (cm2g) and the output
+* of the error amplifier (port cm2). The probes sit in here too.
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
 +                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2g p1 p1b
 +      vbn vbnc vbp vbpc vclamp vcmi vdd vss                   ota
-xcmfb  o1p o1n cm1d outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b
+xcmfb  o1p o1n cm1d outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b
 +      vbn vbp vdd vss                                         cmfb
 
 *-- tian probes ----------------------------------------------------
@@ -65,7 +65,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 o1p o1n  sylhold_open
+xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 *-- pins for the floating hold nodes -------------------------------
@@ -90,12 +90,19 @@ lpinp   lpinp sump  1n
 lpinn   lpinn sumn  1n
 lpin2   lpin2 cm2   1n
 
+*-- sensing node pin ------------------------------------------------
+* cmsense has no dc path in hold, so it is pinned at its transient
+* level the same way, while cm2 takes the servo.
+vpins   pins  0     dc 0
+rpins   pins  lpins 1e15
+lpins   lpins cmsense 1n
+
 *-- slow nodes -----------------------------------------------------
 .include benches/nominal.ic
 .include benches/hold_levels.spice
 
 .control
-save v(sump) v(sumn) v(cm2) v(outp) v(outn) v(xdut.cm1) v(xdut.xcore.cm1d)
+save v(sump) v(sumn) v(cm2) v(cmsense) v(outp) v(outn) v(xdut.cm1) v(xdut.xcore.cm1d)
 +    v(xdut.xcore.cm2g) v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
 +    i(v.xdut.xcore.vprb1) i(v.xdut.xcore.vprb2)
 
@@ -108,25 +115,29 @@ setplot const
 let hold_sump = tran1.v(sump)[tran1.last]
 let hold_sumn = tran1.v(sumn)[tran1.last]
 let hold_cm2  = tran1.v(cm2)[tran1.last]
+let hold_sense = tran1.v(cmsense)[tran1.last]
 let hold_xa   = tran1.v(xdut.xcore.xota.xa)[tran1.last]
 let hold_xb   = tran1.v(xdut.xcore.xota.xb)[tran1.last]
 let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
 let hold_cm1  = tran1.v(xdut.xcore.cm1d)[tran1.last]
 setplot tran1
-echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 V"
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 cmsense $&hold_sense V"
 echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
 
 *-- operating point pinned at the hold levels ----------------------
 alter vpinp dc = hold_sump
 alter vpinn dc = hold_sumn
 alter vref2 dc = hold_cm2
+alter vpins dc = hold_sense
 alter vrefo dc = hold_ocm
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
+alter rpins resistance = 1
 alter lpinp inductance = 1e9
 alter lpinn inductance = 1e9
 alter lpin2 inductance = 1e9
+alter lpins inductance = 1e9
 op
 let err_sump = abs(v(sump) - hold_sump)
 let err_sumn = abs(v(sumn) - hold_sumn)

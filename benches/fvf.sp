@@ -15,11 +15,11 @@ sylhold fvf: local loop of FVF cell a at three operating points, and hold-start 
 * whose shunt a takes its gate from ysa instead of the follower drain
 * ya, even once the core is drawn. Instance names follow the core, so
 * the OTA nodes are xdut.xcore.xota.NODE as usual.
-.subckt core_open inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
 +                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2 p1 p1b
 +      vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa            ota_fvfbreak
-xcmfb  o1p o1n cm1 outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b
+xcmfb  o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b
 +      vbn vbp vdd vss                                         cmfb
 
 *-- tian probe at shunt gate a -------------------------------------
@@ -66,7 +66,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 o1p o1n  sylhold_open
+xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 *-- pins for the floating hold nodes -------------------------------
@@ -90,6 +90,13 @@ rpin2   pin2  lpin2 1e15
 lpinp   lpinp sump  1n
 lpinn   lpinn sumn  1n
 lpin2   lpin2 cm2   1n
+
+*-- sensing node pin ------------------------------------------------
+* cmsense has no dc path in hold, so it is pinned at its transient
+* level the same way, while cm2 takes the servo.
+vpins   pins  0     dc 0
+rpins   pins  lpins 1e15
+lpins   lpins cmsense 1n
 
 *-- first-stage output pins for the offset points ------------------
 * At the start of a hold the first-stage outputs are held by the
@@ -115,7 +122,7 @@ lpin1n  lpin1n o1n  1n
 .include benches/hold_levels.spice
 
 .control
-save v(sump) v(sumn) v(cm2) v(outp) v(outn) v(o1p) v(o1n)
+save v(sump) v(sumn) v(cm2) v(cmsense) v(outp) v(outn) v(o1p) v(o1n)
 +    v(xdut.xcore.ya) v(xdut.xcore.ysa) v(xdut.xcore.xota.xa) v(xdut.xcore.xota.xb)
 +    i(v.xdut.xcore.vprb)
 
@@ -155,6 +162,7 @@ setplot const
 let hold_sump = tran1.v(sump)[tran1.last]
 let hold_sumn = tran1.v(sumn)[tran1.last]
 let hold_cm2  = tran1.v(cm2)[tran1.last]
+let hold_sense = tran1.v(cmsense)[tran1.last]
 let hold_xa   = tran1.xa[tran1.last]
 let hold_xb   = tran1.xb[tran1.last]
 let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
@@ -166,7 +174,7 @@ let op_bad = 0
 let pm_worst = 1000
 let found_all = 1
 setplot tran1
-echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm2 $&hold_cm2 V"
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm2 $&hold_cm2 cmsense $&hold_sense V"
 echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_ocm V"
 
 *-- three operating points -----------------------------------------
@@ -177,13 +185,16 @@ echo "hold levels: fvf nodes $&hold_xa and $&hold_xb, output common mode $&hold_
 * at tt and the cell leaves regulation, so the boosted point stays
 * at -0.1 V, where the pair carries near three times its current.
 alter vref2 dc = hold_cm2
+alter vpins dc = hold_sense
 alter vrefo dc = hold_ocm
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
+alter rpins resistance = 1
 alter lpinp inductance = 1e9
 alter lpinn inductance = 1e9
 alter lpin2 inductance = 1e9
+alter lpins inductance = 1e9
 alter vpin1p dc = hold_o1p
 alter vpin1n dc = hold_o1n
 alter rpin1p resistance = 1

@@ -12,9 +12,9 @@ sylhold noise: integrated output noise in hold plus sampled kT/C
 * The feedback factor is probed at the summing nodes, outside the
 * core, so the core stays whole and takes its drawn view once that is
 * listed.
-.subckt core_open inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
 +                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
-xcore  inp inn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
+xcore  inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
 +      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
 .ends core_open
 
@@ -49,7 +49,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss sump sumpc sumn sumnc cm2 o1p o1n  sylhold_open
+xdut    inp inn outp outn clk iref vdd vss sump sumpc sumn sumnc cm2 cmsense o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 *-- tian probes for the feedback factor, off during .noise ----------
@@ -80,6 +80,13 @@ lpinp   lpinp sump  1n
 lpinn   lpinn sumn  1n
 lpin2   lpin2 cm2   1n
 
+*-- sensing node pin ------------------------------------------------
+* cmsense has no dc path in hold, so it is pinned at its transient
+* level the same way, while cm2 takes the servo.
+vpins   pins  0     dc 0
+rpins   pins  lpins 1e15
+lpins   lpins cmsense 1n
+
 *-- temperature of the run, for kT/C ------------------------------
 btemp   tcelsius 0  v=temper
 
@@ -99,12 +106,13 @@ setplot const
 let hold_sump = tran1.v(sump)[tran1.last]
 let hold_sumn = tran1.v(sumn)[tran1.last]
 let hold_cm2  = tran1.v(cm2)[tran1.last]
+let hold_sense = tran1.v(cmsense)[tran1.last]
 let hold_cm1  = tran1.v(xdut.cm1)[tran1.last]
 let hold_o1cm = (tran1.v(o1p)[tran1.last] + tran1.v(o1n)[tran1.last]) / 2
 let hold_ocm  = (tran1.v(outp)[tran1.last] + tran1.v(outn)[tran1.last]) / 2
 let hold_idd  = -tran1.i(vdd)[tran1.last]
 setplot tran1
-echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 V"
+echo "hold levels: sump $&hold_sump sumn $&hold_sumn cm1 $&hold_cm1 cm2 $&hold_cm2 cmsense $&hold_sense V"
 echo "hold levels: first-stage common mode $&hold_o1cm V, output common mode $&hold_ocm V"
 echo "hold levels: supply current $&hold_idd A"
 
@@ -112,13 +120,16 @@ echo "hold levels: supply current $&hold_idd A"
 alter vpinp dc = hold_sump
 alter vpinn dc = hold_sumn
 alter vref2 dc = hold_cm2
+alter vpins dc = hold_sense
 alter vrefo dc = hold_ocm
 alter rpinp resistance = 1
 alter rpinn resistance = 1
 alter rpin2 resistance = 1
+alter rpins resistance = 1
 alter lpinp inductance = 1e9
 alter lpinn inductance = 1e9
 alter lpin2 inductance = 1e9
+alter lpins inductance = 1e9
 op
 let err_sump = abs(v(sump) - hold_sump)
 let err_sumn = abs(v(sumn) - hold_sumn)

@@ -94,5 +94,18 @@ if ocm_neg_mv > ocm_pos_mv
   let ocm_mv = ocm_neg_mv
 end
 echo "ocm_mv = $&ocm_mv"
+
+* Output common mode 40 ns into each measured hold, against vocm at
+* the same instant
+meas tran vocm_pos find v(xdut.vocm) at=290n
+meas tran vocm_neg find v(xdut.vocm) at=390n
+let level_pos_mv = abs(cm_pos - vocm_pos) * 1e3
+let level_neg_mv = abs(cm_neg - vocm_neg) * 1e3
+echo "vocm $&vocm_pos V and $&vocm_neg V at 40 ns into the measured holds"
+let ocm_level_mv = level_pos_mv
+if level_neg_mv > level_pos_mv
+  let ocm_level_mv = level_neg_mv
+end
+echo "ocm_level_mv = $&ocm_level_mv"
 .endc
 .end

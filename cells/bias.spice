@@ -66,8 +66,11 @@ xmn2c   vclamp vbnc   nc     vss  sg13_lv_nmos  w=1u    l=0.5u
 xmn2    nc     vbn    vss    vss  sg13_lv_nmos  w=1u    l=1u
 
 *-- output common mode ---------------------------------------------
-xrtop   vdd    vocm   vss         rppd          w=0.5u  l=240u
-xrbot   vocm   vss    vss         rppd          w=0.5u  l=240u
-xcocm   vocm   vss                cap_cmim      w=30u   l=30u
+* The error amplifier and the refresh capacitors take vocm as their
+* reference, so the divider is kept stiff (about 10 kohm, 30 uA) and
+* its bypass settles it in about 25 ns after start-up.
+xrtop   vdd    vocm   vss         rppd          w=0.5u  l=30u
+xrbot   vocm   vss    vss         rppd          w=0.5u  l=30u
+xcocm   vocm   vss                cap_cmim      w=40u   l=40u
 
 .ends bias

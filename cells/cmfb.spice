@@ -1,9 +1,10 @@
 *-----------------------------------------------------------------
 * cmfb.spice  first-stage and output common-mode loops
 *-----------------------------------------------------------------
-* vbp is kept on the port list for the drawn core and is not used.
+* vbp and vbcm2 are kept on the port list for the drawn core and are
+* not used.
 
-.subckt cmfb o1p o1n cm1 outp outn cm2 vref1 vbcm2 vocm p1 p1b p2 p2b vbn vbp vdd vss
+.subckt cmfb o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b vbn vbp vdd vss
 
 *-- first stage: o1p and o1n against vref1 -------------------------
 * Only the vref1 halves feed the cm1 diode, so a rising o1 common
@@ -18,33 +19,50 @@ xmtn    tn     vbn    vss    vss  sg13_lv_nmos  w=3u    l=1u
 xmcd    cm1    cm1    vdd    vdd  sg13_lv_pmos  w=4.8u  l=0.5u
 xmcx    cmx    cmx    vdd    vdd  sg13_lv_pmos  w=4.8u  l=0.5u
 
-*-- output: switched-capacitor loop --------------------------------
-* The refresh capacitors are four times the sensing ones, so each
-* hold removes most of a common-mode error left from the start-up
-* levels.
-xcsp    outp   cm2                cap_cmim      w=8u    l=8u
-xcsn    outn   cm2                cap_cmim      w=8u    l=8u
+*-- output: sensing and refresh ------------------------------------
+* cmsense follows the output common mode through the sensing
+* capacitors. The refresh capacitors are cleared to vocm in track and
+* put beside the sensing ones in hold, so a charge error on cmsense
+* falls fivefold each period.
+xcsp    outp   cmsense            cap_cmim      w=8u    l=8u
+xcsn    outn   cmsense            cap_cmim      w=8u    l=8u
 xcrp    rtp    rbp                cap_cmim      w=16u   l=16u
 xcrn    rtn    rbn                cap_cmim      w=16u   l=16u
 
-*-- refresh from vocm and vbcm2 in track ---------------------------
+*-- refresh to vocm in track ---------------------------------------
 xmatpn  rtp    p1     vocm   vss  sg13_lv_nmos  w=2u    l=0.5u
 xmatpp  rtp    p1b    vocm   vdd  sg13_lv_pmos  w=4u    l=0.5u
-xmabpn  rbp    p1     vbcm2  vss  sg13_lv_nmos  w=2u    l=0.5u
-xmabpp  rbp    p1b    vbcm2  vdd  sg13_lv_pmos  w=4u    l=0.5u
+xmabpn  rbp    p1     vocm   vss  sg13_lv_nmos  w=2u    l=0.5u
+xmabpp  rbp    p1b    vocm   vdd  sg13_lv_pmos  w=4u    l=0.5u
 xmatnn  rtn    p1     vocm   vss  sg13_lv_nmos  w=2u    l=0.5u
 xmatnp  rtn    p1b    vocm   vdd  sg13_lv_pmos  w=4u    l=0.5u
-xmabnn  rbn    p1     vbcm2  vss  sg13_lv_nmos  w=2u    l=0.5u
-xmabnp  rbn    p1b    vbcm2  vdd  sg13_lv_pmos  w=4u    l=0.5u
+xmabnn  rbn    p1     vocm   vss  sg13_lv_nmos  w=2u    l=0.5u
+xmabnp  rbn    p1b    vocm   vdd  sg13_lv_pmos  w=4u    l=0.5u
 
-*-- transfer to outputs and cm2 in hold ----------------------------
-xmbtpn  rtp    p2     outp   vss  sg13_lv_nmos  w=2u    l=0.5u
-xmbtpp  rtp    p2b    outp   vdd  sg13_lv_pmos  w=4u    l=0.5u
-xmbbpn  rbp    p2     cm2    vss  sg13_lv_nmos  w=2u    l=0.5u
-xmbbpp  rbp    p2b    cm2    vdd  sg13_lv_pmos  w=4u    l=0.5u
-xmbtnn  rtn    p2     outn   vss  sg13_lv_nmos  w=2u    l=0.5u
-xmbtnp  rtn    p2b    outn   vdd  sg13_lv_pmos  w=4u    l=0.5u
-xmbbnn  rbn    p2     cm2    vss  sg13_lv_nmos  w=2u    l=0.5u
-xmbbnp  rbn    p2b    cm2    vdd  sg13_lv_pmos  w=4u    l=0.5u
+*-- transfer to outputs and cmsense in hold ------------------------
+xmbtpn  rtp    p2     outp    vss sg13_lv_nmos  w=2u    l=0.5u
+xmbtpp  rtp    p2b    outp    vdd sg13_lv_pmos  w=4u    l=0.5u
+xmbbpn  rbp    p2     cmsense vss sg13_lv_nmos  w=2u    l=0.5u
+xmbbpp  rbp    p2b    cmsense vdd sg13_lv_pmos  w=4u    l=0.5u
+xmbtnn  rtn    p2     outn    vss sg13_lv_nmos  w=2u    l=0.5u
+xmbtnp  rtn    p2b    outn    vdd sg13_lv_pmos  w=4u    l=0.5u
+xmbbnn  rbn    p2     cmsense vss sg13_lv_nmos  w=2u    l=0.5u
+xmbbnp  rbn    p2b    cmsense vdd sg13_lv_pmos  w=4u    l=0.5u
+
+*-- error amplifier: cmsense against vocm, driving cm2 -------------
+* The pair sits near vdd/2 with about 0.13 V left to its tail at
+* slow_cold, so it is long and wide to run near weak inversion. Its
+* 40 uA put the output loop near 40 MHz with 57 to 62 degrees, fast
+* enough to hold the output through the first-stage loop's swing in
+* hold. The loads copy the second-stage pmos stack at its current
+* density, so a balanced amplifier puts cm2 where the second stage
+* needs it.
+xmes    ed     cmsense et     vss sg13_lv_nmos  w=16u   l=1u    ng=4
+xmer    cm2    vocm   et      vss sg13_lv_nmos  w=16u   l=1u    ng=4
+xmet    et     vbn    vss     vss sg13_lv_nmos  w=8u    l=1u    ng=2
+xmed    ed     ed     ned     vdd sg13_lv_pmos  w=8.8u  l=0.45u ng=2
+xmedb   ned    ed     vdd     vdd sg13_lv_pmos  w=8.8u  l=0.13u ng=2
+xmeo    cm2    ed     neo     vdd sg13_lv_pmos  w=8.8u  l=0.45u ng=2
+xmeob   neo    ed     vdd     vdd sg13_lv_pmos  w=8.8u  l=0.13u ng=2
 
 .ends cmfb

@@ -15,7 +15,7 @@ xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
 xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
 
 *-- amplifier and common-mode loops --------------------------------
-xcore  sump sumn outp outn o1p o1n cm1 cm2 vref1 vbcm2 vocm
+xcore  sump sumn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
 +      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
 
 *-- estimated wire loads -------------------------------------------

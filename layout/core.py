@@ -31,7 +31,9 @@ BANDS = [
     ("cmfb_n",      "nmos", "ptap", """
         ~cmfb.xmsp cmfb.xmsp cmfb.xmrp cmfb.xmrn cmfb.xmsn
         cmfb.xmsn cmfb.xmrn cmfb.xmrp cmfb.xmsp ~cmfb.xmsp
-        ~cmfb.xmtp cmfb.xmtp cmfb.xmtn ~cmfb.xmtn"""),
+        ~cmfb.xmtp cmfb.xmtp cmfb.xmtn ~cmfb.xmtn
+        ~cmfb.xmes cmfb.xmes cmfb.xmer cmfb.xmet cmfb.xmer cmfb.xmes
+        ~cmfb.xmes"""),
     ("pair_bottom", "nmos", "ptap", """
         ~ota.xm1b ota.xm1b ota.xm2b ota.xm2b ota.xm1b ~ota.xm1b"""),
     ("pair_middle", "nmos", "ptap", """
@@ -63,6 +65,8 @@ BANDS = [
         cmfb.xmatpp cmfb.xmabpp cmfb.xmbtpp cmfb.xmbbpp
         ota.xmeqp cmfb.xmcd cmfb.xmcx ota.xmeqp
         cmfb.xmbbnp cmfb.xmbtnp cmfb.xmabnp cmfb.xmatnp"""),
+    ("error_p",     "pmos", "ntap", """
+        ~cmfb.xmed cmfb.xmedb cmfb.xmed cmfb.xmeo cmfb.xmeob ~cmfb.xmeo"""),
     ("switch_n",    "nmos", "ptap", """
         cmfb.xmatpn cmfb.xmabpn cmfb.xmbtpn cmfb.xmbbpn ota.xmeqn
         cmfb.xmbbnn cmfb.xmbtnn cmfb.xmabnn cmfb.xmatnn"""),

@@ -21,8 +21,8 @@ BANNER = """\
 * The sampler's side of each summing node (sumpc, sumnc) is split
 * from the core's (sump, sumn). The core is instantiated as core_open,
 * with the ports of core, and every testbench defines core_open.
-* cm2 reaches its pin through a zero-volt source, so that the start
-* levels still find it as an inner net.
+* cm2 and cmsense reach their pins through zero-volt sources, so that
+* the start levels still find them as inner nets.
 """
 
 # sampler side of the summing nodes
@@ -33,8 +33,11 @@ CORE = "xcore"
 CORE_CELL = "core"
 CORE_OPEN = "core_open"
 
-PORTS = ["sump", "sumpc", "sumn", "sumnc", "cm2pin", "o1p", "o1n"]
-CM2_PIN = ["", "*-- cm2 pin " + "-" * 56, "vcm2   cm2 cm2pin dc 0"]
+PORTS = ["sump", "sumpc", "sumn", "sumnc", "cm2pin", "sensepin", "o1p", "o1n"]
+PINS = ["", "*-- cm2 and cmsense pins " + "-" * 43,
+        "vcm2   cm2     cm2pin   dc 0",
+        "vsense cmsense sensepin dc 0"]
+PINNED = {"cm2pin": "cm2", "sensepin": "cmsense"}
 
 
 def fail(message):
@@ -99,7 +102,7 @@ def main():
             out.extend(group)
             indent = len(group[0]) - len(group[0].split(None, 2)[2])
             out.append("+" + " " * (indent - 1) + " ".join(PORTS))
-            out.extend(CM2_PIN)
+            out.extend(PINS)
             continue
 
         if first.startswith(".ends"):
@@ -146,7 +149,7 @@ def main():
     if not seen_core:
         fail(f"core instance {CORE} not found")
     for port in PORTS:
-        net = "cm2" if port == "cm2pin" else port
+        net = PINNED.get(port, port)
         if net not in nets:
             fail(f"net {net} is not in the top level")
 
