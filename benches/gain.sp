@@ -54,8 +54,9 @@ tran 0.2n 2650n 0 1n
 let vsum = v(xdut.sump) - v(xdut.sumn)
 let vout = v(outp) - v(outn)
 
-* Incremental gain over each segment of the range, the least counts
-let gain_min = 1e9
+* Incremental gain over each segment of the range, the least counts.
+* gain_min stays zero when no segment could be measured.
+let gain_min = 0
 let k = 0
 foreach at 545n 895n 1245n 1595n 1945n 2295n 2645n
   meas tran out_now find vout at=$at
@@ -64,6 +65,9 @@ foreach at 545n 895n 1245n 1595n 1945n 2295n 2645n
     let seg = abs((out_now - out_last) / (sum_now - sum_last))
     let seg_db = db(seg)
     echo "segment $&k ending $at: output $&out_last to $&out_now V, gain $&seg_db dB"
+    if k eq 1
+      let gain_min = seg
+    end
     if seg lt gain_min
       let gain_min = seg
     end
@@ -72,7 +76,11 @@ foreach at 545n 895n 1245n 1595n 1945n 2295n 2645n
   let sum_last = sum_now
   let k = k + 1
 end
-let gain_db = db(gain_min)
-echo "gain_db = $&gain_db"
+if gain_min gt 0
+  let gain_db = db(gain_min)
+  echo "gain_db = $&gain_db"
+else
+  echo "no segment gain was measured, no figure"
+end
 .endc
 .end

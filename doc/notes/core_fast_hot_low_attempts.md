@@ -49,3 +49,7 @@ A pair near 60 um meets both crossing rows. It would need a faster loop at slow_
 ## After the headroom and pair repairs
 
 The repairs described in the design notes on full-scale headroom and on the feedback factor (second-stage stacks two high, resized replicas, follower replica diode 6 um, pair stack 0.75, 0.5 and 0.35 um) count as the fourteenth and fifteenth attempts here. With the core extracted from its layout the whole sign-off run (`signoff run signoff/sylhold.toml`) reads 64.71 dB at the crossing, and with the input common mode 50 mV low the finals span 1.0 V within 3.15 mV (settling in 27.6 ns). With the tt models at the same point the gain is 68.72 dB and both common-mode offsets settle (27.8 and 29.2 ns), so the typical process meets every crossing row there.
+
+## After the output common-mode loop
+
+The output common-mode loop of the design note on the output common mode in hold counts as the sixteenth attempt here. It holds the output common mode within 7.5 mV of vocm 40 ns into every full-scale hold, so the lower output of a full-scale hold no longer sits 30 to 75 mV below where the second stage needs it. With the core extracted from its layout, the sign-off simulation of the gain testbench, which now holds -0.5, -0.45, -0.4, 0, 0.4, 0.45 and 0.5 V and prints its least 50 mV segment (`signoff sim signoff/sylhold.toml gain --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`), reads 66.78 dB at the crossing and 68.55 dB with the tt models at the same point. The settle testbench of the same attempt (`signoff sim signoff/sylhold.toml settle --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`) reads a span error of 2.50 mV with the input common mode 50 mV low at the crossing and 1.87 mV with it 50 mV high, and settling in 27.67 and 28.21 ns, so both rows are met there.

@@ -1,14 +1,20 @@
 # Output common mode in hold
 
-The settle testbench prints ocm_mv, the distance of the output common mode 40 ns into an ordinary hold from its level at the end of a long hold of the same sign, and the project's output_cm_settling row limits it to 10 mV. With the repaired cells it reads 14.15 mV at tt, 9.51 mV at slow_hot, 8.89 mV at slow_cold and 11.37 mV at fast_cold (`signoff sim signoff/sylhold.toml settle --corner tt,slow_hot --samples 0` and `--corner slow_cold,fast_cold`, schematic), so the row is missed at tt and fast_cold. With the core extracted from its layout the whole sign-off run (`signoff run signoff/sylhold.toml`) reads 15.38 mV at tt and 13.02 mV at fast_cold.
+The output common mode is held on vocm by an error amplifier with gain inside the hold. The sensing capacitors couple outp and outn onto cmsense, an NMOS pair compares cmsense with vocm, and its output, loaded by a copy of the second-stage PMOS stack, drives cm2. The refresh capacitors are cleared to vocm on both plates in track and put beside the sensing capacitors in hold, so any charge error on cmsense falls fivefold each period. vocm comes from a divider eight times stiffer than before, with a larger bypass.
 
-## Cause
+The settle testbench prints two figures of the common mode. ocm_mv is the distance 40 ns into an ordinary hold from the level at the end of a long hold of the same sign, and the output_cm_settling row limits it to 10 mV. ocm_level_mv is the distance from vocm 40 ns into each full-scale hold, worst of the two, and the ocm_level row limits it to 15 mV.
 
-A hand run of the tt settle deck, with the common modes of the outputs and summing nodes, cm1 and cm2 written out, shows the chain. The summing nodes jump about 0.1 V at the start of hold and then drift down by 20 mV over the next 300 ns (0.650 to 0.629 V). The FVF nodes follow them (0.327 to 0.308 V), the pair current and with it the first-stage common mode shift, and cm1 rises by 15 mV as the first-stage loop answers with its low gain. The second-stage NMOS current changes, cm2 falls by 15 mV to match it, and the output common mode, tied to cm2 through the refresh capacitors, falls by 25 mV. The switched-capacitor loop itself follows cm2 at once. The slow part is the first-stage common-mode loop, which passes the summing-node drift to the output.
+## 1 Cause
 
-## Attempts
+The switched-capacitor loop that stood here set the output common mode to vocm + (cm2 - vbcm2) with no gain on the error, so its level rested on the vbcm2 replica. It sat 43 mV below vocm 40 ns into hold at slow_cold, and vocm itself drooped to 0.517 V from 0.54 V because the refresh capacitors drew on the divider every track phase. A hand run of the tt settle deck also showed the movement within a hold. The summing nodes jump about 0.1 V at the start of hold and then drift down by 20 mV over the next 300 ns. The FVF nodes follow them, the pair current and the first-stage common mode shift, and cm1 moves as the first-stage loop answers. The second-stage NMOS current changes and cm2 must move to match it, and the output common mode, tied to cm2 through the refresh capacitors, moves with it. The output loop crossed unity near 5 MHz (cmloop testbench), because above the Miller pole the second stage looks like a diode to its own common mode.
 
-Each is a sign-off simulation of settle at tt on a copy of the cells (`signoff sim signoff/sylhold.toml settle --corner tt --samples 0`, schematic).
+## 2 Fix
+
+With the error amplifier the output loop reaches 31 to 50 MHz with 57 to 62 degrees of margin, and its gain at 1 kHz is 43 to 52 dB (schematic, hand runs of the cmloop testbench on a copy of the cells). The amplifier's loads copy the second-stage PMOS stack at its current density, so a balanced pair already puts cm2 near the level that the second stage needs. cmsense has no dc path in hold, so every transient starts it on vocm and the AC testbenches pin it at its transient level through an inductor, beside the servo on cm2.
+
+## 3 Attempts
+
+The first three attempts changed the first-stage loop of the former cells. Each is a sign-off simulation of settle at tt on a copy of the cells (`signoff sim signoff/sylhold.toml settle --corner tt --samples 0`, schematic).
 
 | Name | Change | ocm_mv at tt | Other figures |
 |---|---|---|---|
@@ -17,4 +23,22 @@ Each is a sign-off simulation of settle at tt on a copy of the cells (`signoff s
 | o3 | trim devices of the first-stage loads 7 to 14 um | 21.0 | output common mode 0.48 to 0.51 V |
 | o4 | first-stage sense tails 3 to 6 um | 39.4 | output common mode 0.42 to 0.48 V |
 
-Every change to the first-stage loop moved the operating levels of both stages, because cm1 also sets the trim current and through it the second stage. A repair needs a first-stage common-mode loop with more gain at unchanged levels, or a summing-node common mode held in hold, and that changes the core's topology. The row stays open with its figure.
+Every change to the first-stage loop moved the operating levels of both stages, because cm1 also sets the trim current and through it the second stage. The later attempts replace the output loop instead. Each is an ngspice run of the settle testbench on a copy of the cells with the sign-off's corner libraries and options (schematic), and the figures are ocm_mv and ocm_level_mv in mV.
+
+| Name | Change | slow_cold | tt | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| o5 | error amplifier with a 20 uA tail (pair 8 um, loads 4.4 um), divider as before | 9.67 / 11.23 | 6.26 / 6.25 | 3.62 / 4.54 | 1.52 / 1.50 |
+| o6 | o5 with a 40 uA tail, pair 16 um, loads 8.8 um | 3.86 / 4.53 | 1.41 / 2.45 | not run | not run |
+| o7 | o5 with the vocm divider eight times stiffer and a 40 um bypass | 10.82 / 11.57 | 9.97 / 7.36 | not run | not run |
+| o8 | o6 and o7 together | 4.82 / 4.67 | 3.97 / 2.06 | 4.68 / 2.99 | 2.84 / 6.25 |
+
+In o5 the output common mode overshot by 41 mV 10 ns into hold at slow_cold and came back 11 mV below vocm at 40 ns, because the loop crossed unity near 20 MHz while the first-stage common mode still swung by 40 mV. Doubling the amplifier's current in o6 cut both errors by more than half. The stiff divider alone (o7) removed the droop of vocm but not the movement. Candidate o8 was kept. With the pair, tail and loads drawn as several fingers and the core extracted from its layout, the sign-off simulation (`signoff sim signoff/sylhold.toml settle --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`) reads the figures below.
+
+| Corner | ocm_mv | ocm_level_mv | settle_ns |
+|---|---|---|---|
+| tt | 7.18 | 4.42 | 17.88 |
+| slow_cold | 6.75 | 7.46 | 26.21 |
+| slow_hot | 7.03 | 5.99 | 27.04 |
+| fast_cold | 3.46 | 4.05 | 16.67 |
+
+At 85 C and 1.08 V with the input common mode 50 mV off to either side, the same run reads at most 7.11 mV for ocm_mv and 6.51 mV for ocm_level_mv over the tt, ss and ff models, and vocm stays within 0.3 mV of 0.540 V in every hold.
