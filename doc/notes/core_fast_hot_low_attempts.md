@@ -53,3 +53,5 @@ The repairs described in the design notes on full-scale headroom and on the feed
 ## After the output common-mode loop
 
 The output common-mode loop of the design note on the output common mode in hold counts as the sixteenth attempt here. It holds the output common mode within 7.5 mV of vocm 40 ns into every full-scale hold, so the lower output of a full-scale hold no longer sits 30 to 75 mV below where the second stage needs it. With the core extracted from its layout, the sign-off simulation of the gain testbench, which now holds -0.5, -0.45, -0.4, 0, 0.4, 0.45 and 0.5 V and prints its least 50 mV segment (`signoff sim signoff/sylhold.toml gain --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`), reads 66.78 dB at the crossing and 68.55 dB with the tt models at the same point. The settle testbench of the same attempt (`signoff sim signoff/sylhold.toml settle --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`) reads a span error of 2.50 mV with the input common mode 50 mV low at the crossing and 1.87 mV with it 50 mV high, and settling in 27.67 and 28.21 ns, so both rows are met there.
+
+The crossing configuration's gain runs at 85 C and 1.08 V (`signoff sim crossings/crossings.toml gain --corner CORNER --samples 0 -j 3`, extracted core) read 66.78 dB at ff with bcs passives, 66.97 dB at ff with wcs passives, 68.35 dB at tt with bcs passives and 68.73 dB at tt with wcs passives. The ff point with wcs passives, which read 62.47 dB before, now meets the row as well. Its 2.2 dB deficit against bcs passives was never traced, and with the new loop it is down to 0.2 dB in favour of wcs.

@@ -10,7 +10,7 @@ The switched-capacitor loop that stood here set the output common mode to vocm +
 
 ## 2 Fix
 
-With the error amplifier the output loop reaches 31 to 50 MHz with 57 to 62 degrees of margin, and its gain at 1 kHz is 43 to 52 dB (schematic, hand runs of the cmloop testbench on a copy of the cells). The amplifier's loads copy the second-stage PMOS stack at its current density, so a balanced pair already puts cm2 near the level that the second stage needs. cmsense has no dc path in hold, so every transient starts it on vocm and the AC testbenches pin it at its transient level through an inductor, beside the servo on cm2.
+With the error amplifier the output loop crosses unity at 29 to 46 MHz with 56.5 to 61.7 degrees of margin, and its gain at 1 kHz is 43 to 52 dB (`signoff sim signoff/sylhold.toml cmloop --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`, schematic core, which the testbench always builds). The cmloop testbench breaks this loop at cm2, between the amplifier and the second-stage PMOS gates, and prints its margin as cm2_pm_deg beside that of the first-stage loop. The amplifier's loads copy the second-stage PMOS stack at its current density, so a balanced pair already puts cm2 near the level that the second stage needs. cmsense has no dc path in hold, so every transient starts it on vocm and the AC testbenches pin it at its transient level through an inductor, beside the servo on cm2.
 
 ## 3 Attempts
 
@@ -42,3 +42,20 @@ In o5 the output common mode overshot by 41 mV 10 ns into hold at slow_cold and 
 | fast_cold | 3.46 | 4.05 | 16.67 |
 
 At 85 C and 1.08 V with the input common mode 50 mV off to either side, the same run reads at most 7.11 mV for ocm_mv and 6.51 mV for ocm_level_mv over the tt, ss and ff models, and vocm stays within 0.3 mV of 0.540 V in every hold.
+
+## 4 Other rows
+
+The rows below were run on the kept cells with the core extracted from its layout, except for cmloop, fvf and headroom, which build the schematic core. Each is `signoff sim signoff/sylhold.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`, power at tt alone.
+
+| Row | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| function (mV) | 0.77 | 0.70 | 0.94 | 0.68 |
+| dc_gain (dB) | 75.63 | 79.47 | 69.06 | 80.15 |
+| phase_margin (deg) | 67.8 | 79.2 | 72.0 | 65.6 |
+| cm_phase_margin, first stage and output (deg) | 80.7, 59.8 | 83.1, 61.2 | 82.8, 61.7 | 77.9, 56.5 |
+| fvf_phase_margin (deg) | 59.6 | 65.9 | 53.7 | 61.9 |
+| noise (uV) | 186.6 | 174.0 | 195.0 | 173.9 |
+| startup (us) | 0.95 | 0.95 | 0.95 | 0.95 |
+| power (mW) | 1.160 | | | |
+
+The noise at slow_hot rose from 194.7 to 195.0 uV. The feedback factor there fell from 0.566 to 0.562, because the summing nodes no longer drop at hold start by a share of the output common mode's offset from the input common mode, and the sampled kT/C term rose from 99.7 to 100.0 uV. The hold-circuit noise moved by 0.1 uV. Power rose by 0.09 mW for the amplifier's 40 uA and the divider's 30 uA.
