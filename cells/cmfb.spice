@@ -50,13 +50,12 @@ xmbbnn  rbn    p2     cmsense vss sg13_lv_nmos  w=2u    l=0.5u
 xmbbnp  rbn    p2b    cmsense vdd sg13_lv_pmos  w=4u    l=0.5u
 
 *-- error amplifier: cmsense against vocm, driving cm2 -------------
-* The pair sits near vdd/2 with about 0.13 V left to its tail at
+* The pair sits near vdd/2 and leaves its tail little room at
 * slow_cold, so it is long and wide to run near weak inversion. Its
-* 40 uA put the output loop's crossing at 29 to 46 MHz with 56 to 62
-* degrees, fast enough to hold the output through the first-stage
-* loop's swing in hold. The loads copy the second-stage pmos stack at its current
-* density, so a balanced amplifier puts cm2 where the second stage
-* needs it.
+* 40 uA put the loop's crossing at 29 to 46 MHz, fast enough to hold
+* the output through the first-stage loop's swing in hold. The loads
+* copy the second-stage pmos stack at its current density, so a
+* balanced amplifier puts cm2 where the second stage needs it.
 xmes    ed     cmsense et     vss sg13_lv_nmos  w=16u   l=1u    ng=4
 xmer    cm2    vocm   et      vss sg13_lv_nmos  w=16u   l=1u    ng=4
 xmet    et     vbn    vss     vss sg13_lv_nmos  w=8u    l=1u    ng=2
