@@ -58,4 +58,6 @@ The rows below were run on the kept cells with the core extracted from its layou
 | startup (us) | 0.95 | 0.95 | 0.95 | 0.95 |
 | power (mW) | 1.160 | | | |
 
+The yield run (`signoff sim signoff/sylhold.toml settle --corner slow_cold --samples 40 -j 3`, extracted core) settles every one of the 40 samples, in 21.5 to 31.5 ns. Over the samples ocm_mv reads 6.0 to 8.5 mV and ocm_level_mv 2.6 to 11.7 mV, the latter from the offset of the error amplifier and the mismatch of the sensing path.
+
 The noise at slow_hot rose from 194.7 to 195.0 uV. The feedback factor there fell from 0.566 to 0.562, because the summing nodes no longer drop at hold start by a share of the output common mode's offset from the input common mode, and the sampled kT/C term rose from 99.7 to 100.0 uV. The hold-circuit noise moved by 0.1 uV. Power rose by 0.09 mW for the amplifier's 40 uA and the divider's 30 uA.
