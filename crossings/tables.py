@@ -20,6 +20,7 @@ COLUMNS = [
     ("function",           "Function (mV)"),
     ("settling",           "Settling (ns)"),
     ("output_cm_settling", "Output CM (mV)"),
+    ("ocm_level",          "CM from vocm (mV)"),
     ("dc_gain",            "Gain (dB)"),
     ("phase_margin",       "Loop PM (deg)"),
     ("cm_phase_margin",    "CM PM (deg)"),
