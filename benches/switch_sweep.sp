@@ -1,11 +1,12 @@
 *-----------------------------------------------------------------
 * switch_sweep.sp  on-resistance and capacitance of sampler switches
 *-----------------------------------------------------------------
-* Run in a folder that holds corner.lib, sampler.spice and the core's
-* gates that tools/switch_sweep.py writes.
+* Run in a folder that holds corner.lib, sampler.spice, the core's
+* gates and the sampling capacitor that tools/switch_sweep.py writes.
 .include corner.lib
 .include sampler.spice
 .include core_gates.spice
+.include sampling_cap.spice
 
 *-----------------------------------------------------------------
 * Levels
@@ -45,12 +46,16 @@ xinon   con   con     vdd  0    vdd  0  sampler_input_gate
 vcoff   coff  x    dc 0 ac 1
 xinoff  coff  mid     0    vdd  vdd  0  sampler_input_gate
 
+* sampling capacitor at the corner
+vcs     cs    0    dc 0 ac 1
+xcs     cs    0    sampling_cap
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=6
 
-dc vlevel -0.30 0.30 0.025
+dc vlevel -0.35 0.35 0.025
 let r_input = (v(rinput) - v(x)) / 10u
 let r_flip  = (v(rflip)  - v(x)) / 10u
 let r_short = (v(rshort) - v(x)) / 10u
@@ -64,13 +69,16 @@ dc vtop 0.65 0.95 0.025
 let r_top = (v(rtop) - v(top)) / 10u
 wrdata switch_top.txt r_top
 
-foreach offset -0.30 -0.20 -0.10 0 0.10 0.20 0.30
+* capacitance on the resistance sweep's levels
+foreach offset -0.350 -0.325 -0.300 -0.275 -0.250 -0.225 -0.200 -0.175 -0.150 -0.125 -0.100 -0.075 -0.050 -0.025 0.000 0.025 0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350
   alter vlevel dc = $offset
   ac lin 1 10meg 10meg
   let c_on  = -imag(i(vcon))  / (2*pi*10meg)
   let c_off = -imag(i(vcoff)) / (2*pi*10meg)
+  let c_s   = -imag(i(vcs))   / (2*pi*10meg)
   echo "cap $offset $&c_on $&c_off" >> switch_c.txt
 end
+echo "cs $&c_s" >> switch_c.txt
 .endc
 
 .end

@@ -24,19 +24,31 @@ CORNERS = {
 }
 DEFAULT_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot_low"]
 
-# swing about mid-rail and budget in ohm; the top gate is swept in volts
+# levels of the sweep, V from mid-rail
+STEP    = 0.025
+OFFSETS = [round(-0.35 + STEP * index, 3) for index in range(29)]
+
+# input gate: centres, span about each, budgets
+INPUT_CENTRES = (-0.05, 0.0, 0.05)
+INPUT_SWING   = 0.30
+INPUT_R_MAX   = 120.0
+INPUT_SPREAD  = 60.0
+INPUT_DELAY   = 160e-12
+SOURCE_OHM    = 200.0
+
+# other gates: swing about mid-rail and budget in ohm
 SWITCHES = [
-    ("input gate", "r_input", 0.30, 120.0, 60.0),
-    ("flip gate",  "r_flip",  0.25, 700.0, None),
-    ("output short", "r_short", 0.25, None, None),
-    ("equalizer", "r_equalizer", 0.25, None, None),
-    ("CMFB refresh", "r_refresh", 0.25, None, None),
-    ("CMFB transfer", "r_transfer", 0.25, None, None),
+    ("flip gate",     "r_flip",      0.25, 700.0),
+    ("output short",  "r_short",     0.25, None),
+    ("equalizer",     "r_equalizer", 0.25, None),
+    ("CMFB refresh",  "r_refresh",   0.25, None),
+    ("CMFB transfer", "r_transfer",  0.25, None),
 ]
 TOP_LEVELS = (0.70, 0.80, 0.90)
 TOP_BUDGET = 300.0
-CAP_OFFSETS = ("-0.30", "-0.20", "-0.10", "0", "0.10", "0.20", "0.30")
 
+# levels of the tables against level
+TABLE_OFFSETS = [round(-0.35 + 0.05 * index, 2) for index in range(15)]
 
 # switches of the core, typed out from the devices that carry them
 CORE_GATES = {
@@ -44,23 +56,40 @@ CORE_GATES = {
     "cmfb_refresh_gate":  ("cmfb.spice", "xmatpn", "xmatpp"),
     "cmfb_transfer_gate": ("cmfb.spice", "xmbtpn", "xmbtpp"),
 }
+SAMPLING_CAP = ("sampler.spice", "xcsp")
 
 
 class SweepError(Exception):
     pass
 
 
-def device_size(path, name):
-    """w, l and ng of one device line of a cell file, as written there."""
+#-----------------------------------------------------------------
+# Cells typed out from the project's netlists
+#-----------------------------------------------------------------
+
+def device_words(path, name):
     with open(path) as handle:
         for line in handle:
             words = line.split()
             if words and words[0].lower() == name:
-                sizes = dict(word.split("=", 1) for word in words if "=" in word)
-                if "w" not in sizes or "l" not in sizes:
-                    raise SweepError(f"{name} in {path} has no w or l")
-                return f"w={sizes['w']} l={sizes['l']} ng={sizes.get('ng', '1')}"
+                return dict(word.split("=", 1) for word in words if "=" in word)
     raise SweepError(f"no device {name} in {path}")
+
+
+def device_size(path, name):
+    """w, l and ng of one device line of a cell file, as written there."""
+    sizes = device_words(path, name)
+    if "w" not in sizes or "l" not in sizes:
+        raise SweepError(f"{name} in {path} has no w or l")
+    return f"w={sizes['w']} l={sizes['l']} ng={sizes.get('ng', '1')}"
+
+
+def capacitor_size(path, name):
+    """w and l of one cap_cmim line of a cell file, as written there."""
+    sizes = device_words(path, name)
+    if "w" not in sizes or "l" not in sizes:
+        raise SweepError(f"{name} in {path} has no w or l")
+    return f"w={sizes['w']} l={sizes['l']}"
 
 
 def write_core_gates(path):
@@ -73,6 +102,16 @@ def write_core_gates(path):
                   f".ends {gate}", ""]
     with open(path, "w") as out:
         out.write("\n".join(lines))
+
+
+def write_sampling_cap(path):
+    cell, name = SAMPLING_CAP
+    size = capacitor_size(os.path.join(ROOT, "cells", cell), name)
+    with open(path, "w") as out:
+        out.write("* Written by tools/switch_sweep.py from the sampler's Cs.\n\n"
+                  ".subckt sampling_cap top bottom\n"
+                  f"xc top bottom cap_cmim {size}\n"
+                  ".ends sampling_cap\n")
 
 
 def write_folder(folder, corner, pdk_root):
@@ -99,11 +138,16 @@ def write_folder(folder, corner, pdk_root):
     shutil.copy(os.path.join(ROOT, "benches", "switch_sweep.sp"), folder)
     shutil.copy(os.path.join(ROOT, "cells", "sampler.spice"), folder)
     write_core_gates(os.path.join(folder, "core_gates.spice"))
+    write_sampling_cap(os.path.join(folder, "sampling_cap.spice"))
     for name in ("switch_r.txt", "switch_top.txt", "switch_c.txt"):
         path = os.path.join(folder, name)
         if os.path.exists(path):
             os.remove(path)
 
+
+#-----------------------------------------------------------------
+# Reading ngspice output
+#-----------------------------------------------------------------
 
 def read_table(path):
     if not os.path.exists(path):
@@ -125,6 +169,50 @@ def read_table(path):
     return columns
 
 
+def positive(text, path):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SweepError(f"garbled number {text!r} in {path}")
+    if not (math.isfinite(value) and value > 0):
+        raise SweepError(f"capacitance {text} in {path} is not a positive number")
+    return value
+
+
+def read_capacitance(path):
+    """Input gate capacitance on and off by level, and Cs, in F."""
+    if not os.path.exists(path):
+        raise SweepError(f"missing result {path}")
+    levels = {}
+    cs = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "cap" and len(words) == 4:
+                try:
+                    offset = round(float(words[1]), 3)
+                except ValueError:
+                    raise SweepError(f"garbled level {words[1]!r} in {path}")
+                if offset in levels:
+                    raise SweepError(f"level {offset:+.3f} V twice in {path}")
+                levels[offset] = (positive(words[2], path), positive(words[3], path))
+            elif words[0] == "cs" and len(words) == 2 and cs is None:
+                cs = positive(words[1], path)
+            else:
+                raise SweepError(f"garbled line in {path}: {line.strip()}")
+    if not levels:
+        raise SweepError(f"no capacitance in {path}")
+    if cs is None:
+        raise SweepError(f"no sampling capacitance in {path}")
+    return levels, cs
+
+
+#-----------------------------------------------------------------
+# Reduction
+#-----------------------------------------------------------------
+
 def value_at(xs, ys, x):
     for i, xi in enumerate(xs):
         if abs(xi - x) < 1e-6:
@@ -132,16 +220,63 @@ def value_at(xs, ys, x):
     raise SweepError(f"no point at {x:.3f} V")
 
 
-def even_spread(offsets, values, swing):
-    """Largest |(R(+x) + R(-x))/2 - R(0)| for |x| <= swing."""
-    mid = value_at(offsets, values, 0.0)
+def even_spread(offsets, values, swing, centre=0.0):
+    """Largest |(f(c + x) + f(c - x))/2 - f(c)| for 0 < x <= swing."""
+    middle = value_at(offsets, values, centre)
+    steps = round(swing / STEP)
+    if steps < 1 or abs(steps * STEP - swing) > 1e-6:
+        raise SweepError(f"swing {swing} V is not a whole number of {STEP} V steps")
     worst = 0.0
-    for x in offsets:
-        if 0 < x <= swing + 1e-6:
-            even = (value_at(offsets, values, x) + value_at(offsets, values, -x)) / 2
-            worst = max(worst, abs(even - mid))
+    for step in range(1, steps + 1):
+        x = step * STEP
+        even = (value_at(offsets, values, centre + x) + value_at(offsets, values, centre - x)) / 2
+        worst = max(worst, abs(even - middle))
     return worst
 
+
+def input_budget(offsets, resistance, capacitance, cs, centre,
+                 swing=INPUT_SWING, source=SOURCE_OHM):
+    """Resistance and tracking-delay figures of the input gate about one centre."""
+    inside = [r for x, r in zip(offsets, resistance) if abs(x - centre) <= swing + 1e-6]
+    if len(inside) != 2 * round(swing / STEP) + 1:
+        raise SweepError(f"the sweep does not cover {centre:+.2f} V plus or minus {swing} V")
+    r_spread = even_spread(offsets, resistance, swing, centre)
+    c_spread = even_spread(offsets, capacitance, swing, centre)
+    delay = [(source + r) * (cs + c) for r, c in zip(resistance, capacitance)]
+    return {
+        "centre": centre,
+        "r_centre": value_at(offsets, resistance, centre),
+        "r_max": max(inside),
+        "r_spread": r_spread,
+        "c_spread": c_spread,
+        "cs_term": cs * r_spread,
+        "source_term": source * c_spread,
+        "total": cs * r_spread + source * c_spread,
+        "rc_spread": even_spread(offsets, delay, swing, centre),
+    }
+
+
+def input_misses(budget):
+    misses = []
+    if budget["r_max"] > INPUT_R_MAX:
+        misses.append("max")
+    if budget["r_spread"] > INPUT_SPREAD:
+        misses.append("spread")
+    if budget["total"] > INPUT_DELAY:
+        misses.append("delay")
+    return misses
+
+
+def worst_centre(budgets):
+    """The centre whose two-term sum is largest."""
+    if not budgets:
+        raise SweepError("no input centre to judge")
+    return max(budgets, key=lambda budget: budget["total"])
+
+
+#-----------------------------------------------------------------
+# One corner
+#-----------------------------------------------------------------
 
 def run_corner(corner, work, pdk_root):
     folder = os.path.join(work, corner)
@@ -157,13 +292,13 @@ def run_corner(corner, work, pdk_root):
 
     sweep = read_table(os.path.join(folder, "switch_r.txt"))
     top = read_table(os.path.join(folder, "switch_top.txt"))
-    offsets = sweep.get("v-sweep")
-    if offsets is None or len(offsets) != 25:
+    offsets = [round(x, 3) for x in sweep.get("v-sweep", [])]
+    if offsets != OFFSETS:
         raise SweepError(f"level sweep incomplete at {corner}")
     vdd = CORNERS[corner][4]
-    result = {"vdd": vdd, "rows": [], "top": [], "cap": []}
+    result = {"vdd": vdd, "input": [], "rows": [], "top": []}
 
-    for label, name, swing, budget, spread_budget in SWITCHES:
+    for label, name, swing, budget in SWITCHES:
         if name not in sweep:
             raise SweepError(f"{name} missing at {corner}")
         values = sweep[name]
@@ -176,7 +311,7 @@ def run_corner(corner, work, pdk_root):
             "r_high": value_at(offsets, values, swing),
             "r_max": max(inside),
             "spread": even_spread(offsets, values, swing),
-            "budget": budget, "spread_budget": spread_budget,
+            "budget": budget,
         })
 
     if "r_top" not in top:
@@ -184,24 +319,25 @@ def run_corner(corner, work, pdk_root):
     for level in TOP_LEVELS:
         result["top"].append((level, value_at(top["v-sweep"], top["r_top"], level)))
 
-    path = os.path.join(folder, "switch_c.txt")
-    if not os.path.exists(path):
-        raise SweepError(f"missing result {path}")
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 4 and words[0] == "cap":
-                found[words[1]] = (float(words[2]), float(words[3]))
-    for offset in CAP_OFFSETS:
-        if offset not in found:
-            raise SweepError(f"capacitance at offset {offset} missing at {corner}")
-        c_on, c_off = found[offset]
-        if not (math.isfinite(c_on) and math.isfinite(c_off) and c_on > 0 and c_off > 0):
-            raise SweepError(f"bad capacitance at offset {offset} at {corner}")
-        result["cap"].append((vdd / 2 + float(offset), c_on, c_off))
+    levels, cs = read_capacitance(os.path.join(folder, "switch_c.txt"))
+    missing = [x for x in OFFSETS if x not in levels]
+    if missing:
+        raise SweepError(f"capacitance at {missing[0]:+.3f} V missing at {corner}")
+    if "r_input" not in sweep:
+        raise SweepError(f"r_input missing at {corner}")
+    resistance = sweep["r_input"]
+    c_on = [levels[x][0] for x in OFFSETS]
+    for centre in INPUT_CENTRES:
+        result["input"].append(input_budget(OFFSETS, resistance, c_on, cs, centre))
+    result["cs"] = cs
+    result["curve"] = [(x, value_at(OFFSETS, resistance, x)) + levels[round(x, 3)]
+                       for x in TABLE_OFFSETS]
     return result
 
+
+#-----------------------------------------------------------------
+# Document
+#-----------------------------------------------------------------
 
 def verdict(value, limit):
     if limit is None:
@@ -215,17 +351,49 @@ def write_doc(path, results):
     add("# Sampler switch resistance")
     add("")
     add("Each switch is swept on, with its NMOS body at vss and its PMOS body at vdd, "
-        "across the levels it passes about mid-rail (vdd/2). The resistance is the "
-        "small-signal value at each level. The even-order spread is the largest "
-        "difference between (R(vdd/2 + x) + R(vdd/2 - x))/2 and R(vdd/2) within the "
-        "swing, which is the part of the variation that sets tracking HD3 in a "
-        "differential sampler. The tables are written by tools/switch_sweep.py from "
-        "benches/switch_sweep.sp.")
+        "across the levels it passes. The resistance is the small-signal value at each "
+        "level, read with 10 uA. The even-order spread of a quantity about a centre c is "
+        "the largest difference between (f(c + x) + f(c - x))/2 and f(c) within the span, "
+        "which is the part of the variation that sets tracking HD3 in a differential "
+        "sampler. This page is written by tools/switch_sweep.py from "
+        "benches/switch_sweep.sp (`make sweep`), and is not edited by hand.")
     add("")
-    add("## 1 Transmission gates")
+    add("## 1 Input gate about each input centre")
     add("")
-    add("The table below gives the resistance in ohm at the ends of the swing, at "
-        "mid-rail and at its largest, with the budget where one applies. The "
+    add("The input common mode may sit 50 mV to either side of vdd/2, so the input gate "
+        f"is judged about three centres, each over plus or minus {INPUT_SWING:.2f} V "
+        f"(0.19 to 0.89 V at 1.08 V). Its resistance must stay within {INPUT_R_MAX:.0f} "
+        f"ohm over the span, with an even-order spread of at most {INPUT_SPREAD:.0f} ohm. "
+        "The tracking delay has two even-order terms, Cs times the spread of the gate's "
+        f"resistance and the {SOURCE_OHM:.0f} ohm source times the spread of the "
+        "capacitance at the input node (C on in section 4), and their sum must stay "
+        f"within {INPUT_DELAY * 1e12:.0f} ps. Cs is the sampler's own capacitor at the "
+        "corner.")
+    add("")
+    add(f"The RC column gives the even-order spread of ({SOURCE_OHM:.0f} ohm + R)(Cs + C on), "
+        "the product that the real-number model's tracking uses. It also counts the gate "
+        "resistance working into its own capacitance and is not judged here. The table "
+        "below gives resistance in ohm, capacitance in fF and delay in ps.")
+    add("")
+    add("| Corner | Centre (V) | Levels (V) | R centre | R max | R spread | C spread "
+        "| Cs term | Source term | Sum | RC | Result |")
+    add("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for corner, res in results.items():
+        vdd = res["vdd"]
+        for budget in res["input"]:
+            centre = vdd / 2 + budget["centre"]
+            misses = input_misses(budget)
+            result = "FAIL (" + ", ".join(misses) + ")" if misses else "pass"
+            add(f"| {corner} | {centre:.2f} | {centre - INPUT_SWING:.2f} to "
+                f"{centre + INPUT_SWING:.2f} | {budget['r_centre']:.0f} | {budget['r_max']:.0f} "
+                f"| {budget['r_spread']:.0f} | {budget['c_spread'] * 1e15:.0f} "
+                f"| {budget['cs_term'] * 1e12:.0f} | {budget['source_term'] * 1e12:.0f} "
+                f"| {budget['total'] * 1e12:.0f} | {budget['rc_spread'] * 1e12:.0f} | {result} |")
+    add("")
+    add("## 2 Other transmission gates")
+    add("")
+    add("The table below gives the resistance in ohm at the ends of the swing about "
+        "mid-rail, at mid-rail and at its largest, with the budget where one applies. The "
         "equalizer and the two CMFB gates are typed out from the device sizes in "
         "cells/ota.spice and cells/cmfb.spice. Like the output short, they have a "
         "budget in time (reset within 5 ns of track, refresh within one track "
@@ -235,23 +403,16 @@ def write_doc(path, results):
     add("|---|---|---|---|---|---|---|---|---|---|")
     for corner, res in results.items():
         for row in res["rows"]:
-            checks = []
-            budget = []
-            if row["switch"] == "input gate":
-                checks = [verdict(row["r_mid"], row["budget"]),
-                          verdict(row["spread"], row["spread_budget"])]
-                budget = [f"mid {row['budget']:.0f}", f"spread {row['spread_budget']:.0f}"]
-            elif row["budget"] is not None:
-                checks = [verdict(row["r_max"], row["budget"])]
-                budget = [f"max {row['budget']:.0f}"]
-            result = "FAIL" if "FAIL" in checks else ("pass" if checks else "")
+            budget = f"max {row['budget']:.0f}" if row["budget"] is not None else ""
             add(f"| {row['switch']} | {corner} | {row['low']:.2f} to {row['high']:.2f} "
                 f"| {row['r_low']:.0f} | {row['r_mid']:.0f} | {row['r_high']:.0f} "
-                f"| {row['r_max']:.0f} | {row['spread']:.0f} | {', '.join(budget)} | {result} |")
+                f"| {row['r_max']:.0f} | {row['spread']:.0f} | {budget} "
+                f"| {verdict(row['r_max'], row['budget'])} |")
     add("")
-    add("## 2 Top-plate gate")
+    add("## 3 Top-plate gate")
     add("")
-    add(f"The PMOS top-plate gate is swept near vcmi. The budget is {TOP_BUDGET:.0f} ohm.")
+    add(f"The PMOS top-plate gate is swept near vcmi. The budget is {TOP_BUDGET:.0f} ohm "
+        "at 0.80 V, as the table below shows.")
     add("")
     header = " | ".join(f"R at {level:.2f} V" for level in TOP_LEVELS)
     add(f"| Corner | {header} | Result |")
@@ -261,21 +422,55 @@ def write_doc(path, results):
         at_08 = dict(res["top"])[0.80]
         add(f"| {corner} | {values} | {verdict(at_08, TOP_BUDGET)} |")
     add("")
-    add("## 3 Input gate capacitance")
+    add("## 4 Input gate against level")
     add("")
-    add("The capacitance seen at the input end is given in fF against level at "
-        "10 MHz. With the gate on, both ends sit at the level and the channel "
-        "charge is included. With the gate off, the far end sits at mid-rail and "
-        "only junction and overlap capacitance remain.")
+    add("The sampling capacitor Cs reads as below at each corner.")
     add("")
-    add("| Corner | Level (V) | C on | C off |")
-    add("|---|---|---|---|")
+    add("| Corner | Cs (pF) |")
+    add("|---|---|")
     for corner, res in results.items():
-        for level, c_on, c_off in res["cap"]:
-            add(f"| {corner} | {level:.2f} | {c_on * 1e15:.0f} | {c_off * 1e15:.0f} |")
+        add(f"| {corner} | {res['cs'] * 1e12:.3f} |")
     add("")
+    corners = list(results)
+    columns = " | ".join(corners)
+    rule = "|---|" + "---|" * len(corners)
+    for title, index, scale, text in (
+            ("resistance in ohm", 1, 1.0,
+             "The input gate's resistance is given below against the level's offset "
+             "from vdd/2."),
+            ("capacitance on in fF", 2, 1e15,
+             "The capacitance seen at the input end with the gate on is given below at "
+             "10 MHz. Both ends sit at the level, and the channel charge is included."),
+            ("capacitance off in fF", 3, 1e15,
+             "With the gate off the far end sits at mid-rail, and only junction and "
+             "overlap capacitance remain, as the table below shows.")):
+        add(text)
+        add("")
+        add(f"| Offset (V), {title} | {columns} |")
+        add(rule)
+        for row_index, offset in enumerate(TABLE_OFFSETS):
+            values = " | ".join(f"{results[corner]['curve'][row_index][index] * scale:.0f}"
+                                for corner in corners)
+            add(f"| {offset:+.2f} | {values} |")
+        add("")
     with open(path, "w") as out:
         out.write("\n".join(lines))
+
+
+#-----------------------------------------------------------------
+# Main
+#-----------------------------------------------------------------
+
+def misses(results):
+    missed = []
+    for corner, res in results.items():
+        for budget in res["input"]:
+            if input_misses(budget):
+                missed.append(f"input gate at {corner}, centre {budget['centre']:+.2f} V")
+        for row in res["rows"]:
+            if row["budget"] is not None and row["r_max"] > row["budget"]:
+                missed.append(f"{row['switch']} at {corner}")
+    return missed
 
 
 def main():
@@ -302,15 +497,19 @@ def main():
     out = args.out if os.path.isabs(args.out) else os.path.join(os.getcwd(), args.out)
     os.makedirs(os.path.dirname(out), exist_ok=True)
     write_doc(out, results)
-
-    failed = [corner for corner, res in results.items()
-              for row in res["rows"]
-              if (row["switch"] == "input gate" and
-                  (row["r_mid"] > row["budget"] or row["spread"] > row["spread_budget"]))
-              or (row["switch"] == "flip gate" and row["r_max"] > row["budget"])]
     print(f"switch_sweep: wrote {out}")
-    if failed:
-        print(f"switch_sweep: budget missed at {', '.join(sorted(set(failed)))}")
+
+    for corner, res in results.items():
+        for budget in res["input"]:
+            print(f"switch_sweep: {corner} centre {budget['centre']:+.2f} V "
+                  f"{budget['cs_term'] * 1e12:.0f} + {budget['source_term'] * 1e12:.0f} "
+                  f"= {budget['total'] * 1e12:.0f} ps, R max {budget['r_max']:.0f} ohm")
+
+    # The page is written first, so a miss is still recorded.
+    missed = misses(results)
+    if missed:
+        print("switch_sweep: budget missed: " + "; ".join(missed))
+        return 1
     return 0
 
 
