@@ -138,16 +138,15 @@ shows it. The table below gives the outcome.
      - The FVF window is narrowest with fast transistors at 85 C, where no
        locked corner lies, and a 50 mV input common-mode error shifts the
        FVF nodes throughout hold.
-     - held, still open (listed)
+     - fixed after fifteen attempts
      - Three rows of the project's configuration run ff and tt at 85 C and
        1.08 V: the fvf margin, the DC gain, and settling at both input
-       common-mode limits. With the core extracted the fvf margin holds at
-       52.9 degrees or more. At ff the gain reads 64.71 dB, and with the
-       input common mode 50 mV low the long-hold finals span 1.0 V within
-       3.15 mV against 3 mV. Fifteen attempts are recorded (thirteen in the
-       design note on that crossing, then the headroom and pair repairs),
-       none without a loss at a locked corner, and both rows stand in the
-       open items. At tt every row meets there.
+       common-mode limits. The design note on that crossing records twelve
+       lettered attempts, then the headroom and pair repairs as the
+       thirteenth and fourteenth. The fifteenth, the output common-mode loop
+       closed on vocm (finding 16), met both missed rows: at ff the gain
+       reads 66.78 dB and the long-hold finals span 1.0 V within 2.50 mV
+       with the input common mode 50 mV low (extracted core).
      - fvf_phase_margin_fast_hot_low, dc_gain_fast_hot_low,
        settling_fast_hot_low
    * - 4
@@ -397,3 +396,165 @@ taken and the run that covers it. No limit was eased.
      - None. The command benches share no results by rule. CI prints its run
        time.
      - CI run time
+
+5. Review of the drawn core and the model
+=========================================
+
+The track-and-hold as signed off on its extracted core, with the real-number
+model, was reviewed by a reader with no part in it. The reviewer read the
+netlists, the layout script, the extracted netlist, the model and the
+testbenches, ran the testbenches and a few extra decks with ``signoff sim``
+on the extracted core, and ran a transistor-level coherent tone of 128
+samples through the whole circuit. The table below gives each finding with
+its failing case, the fix taken and the run that covers it. Findings 18 and
+19 belong to the drawing of every block and the transistor tones, which are
+not built yet and stand in the open items. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The switched-capacitor loop set the output common mode open loop at
+       vocm + (cm2 - vbcm2). At slow_cold it sat 0.470 V against vocm
+       0.540 V 40 ns into the +0.5 V hold, the top device of the
+       second-stage NMOS stack kept -55 mV over saturation, and a 50 mV
+       gain segment read 65.57 dB at slow_hot. vocm drooped to 0.497 to
+       0.524 V while clocked.
+     - high
+     - The sensing capacitors now drive an error amplifier that compares the
+       output common mode with vocm and sets cm2, with the refresh
+       capacitors cleared to vocm in track. The vocm divider is eight times
+       stiffer. The settle testbench prints ocm_level_mv, held by the
+       project row ocm_level (at most 15 mV), the gain testbenches hold
+       seven levels to the last 50 mV, and the headroom testbench prints the
+       least margin over saturation at both full-scale holds.
+     - ocm_level, output_cm_settling, dc_gain and the core's dc_gain at
+       every corner, dc_gain_fast_hot_low, headroom_margin (stretch),
+       crossing runs
+   * - 17
+     - The model's SFDR fell to 61.95 dB at slow_cold with the input common
+       mode 50 mV high, because the input gate's resistance peaked 0.1 V
+       above mid-rail and the switch sweep judged it only about mid-rail.
+     - high
+     - A new input gate (finding 26) and a switch sweep that judges the
+       maximum, the spread and the two-term tracking budget about each of
+       the three input centres. The model bench prints the SFDR at the
+       centre and 50 mV to each side from one extraction.
+     - sfdr, sfdr_cm_low and sfdr_cm_high at every corner, ``make sweep``
+   * - 18
+     - The extracted summing nodes carried 86.3 and 108.1 fF and the
+       first-stage outputs 140.1 and 161.9 fF. A transistor tone read a
+       second harmonic of -70.7 dBc on the extracted core against -117 dBc
+       on the schematic core.
+     - high
+     - Not built yet. The balanced drawing of the core and a check of the
+       extracted capacitance of every differential net pair stand in the
+       open items.
+     - open item core_balance
+   * - 19
+     - The model's SFDR was 5 to 7 dB above the extracted transistors' at
+       tt, because its only even-order term is the static cubic of long
+       holds.
+     - medium
+     - Not built yet. The recorded transistor tones beside the model stand
+       in the open items.
+     - open item transistor_tones
+   * - 20
+     - The noise row had 2.7 % of margin at slow_hot, and the crossings read
+       207.6 to 210.3 uV with bcs passives at 85 C. The testbench's groups
+       read zero on the extracted core.
+     - medium
+     - Cc from 40 to 43 um square and the differential output load from
+       22.5 to 32 um square (design note on the noise margin). The groups
+       are matched by the devices' nets in ``tools/noise_groups.py``, which
+       reads the run's netlist, so they read on the extracted core.
+     - noise at every corner, crossing runs, tests/test_noise_groups.py
+   * - 21
+     - CI took 1770 s of its 30 minutes, and the two model benches each
+       repeated the whole parameter extraction at every corner.
+     - medium
+     - One model bench extracts once per corner and gives the SFDR at three
+       input centres and the settling agreement. The new figures come from
+       runs that CI already makes (ocm_level from settle, the offset SFDR
+       from the model bench). The headroom testbench runs at the two slow
+       corners only.
+     - CI run time printed by the CI script
+   * - 22
+     - The open items cited thirteen attempts from a note that lists twelve
+       lettered attempts, and the README no longer opened with a block
+       diagram.
+     - low
+     - The counts now follow the notes' tables, and the README opens with
+       the design, its block diagram and its results.
+     - reading
+
+6. Review of the revised plan
+=============================
+
+The plan's revision after the drawn core was read by one more reviewer with
+no part in it, working by hand on the levels that the project records. Each
+finding changed the plan, and the table below gives the fix and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - With the output common mode exactly on 0.54 V at 1.08 V the
+       second-stage NMOS stack keeps about +14 mV over saturation at
+       slow_cold and -24 mV at slow_hot, against the plan's +50 mV.
+     - high
+     - The headroom testbench reads -23.6 mV on the NMOS stack and +45.4 mV
+       on the PMOS stack at slow_hot. Moving vocm trades one for the other
+       almost one for one, so no level gives both 50 mV, and three recorded
+       attempts on width and level did not reach it (design note on the
+       second-stage headroom). vocm stays at vdd/2, where the two end gain
+       segments are equal, and the 50 mV segments of the gain row are met at
+       every corner. The plan's margin stands in the open items.
+     - dc_gain, headroom_margin (stretch), open item headroom_full_scale
+   * - 24
+     - A slow trim of the vbcm2 replica moves only the level that each
+       refresh restores and needs about 22 periods to settle.
+     - high
+     - The output loop has gain inside the hold: the error amplifier crosses
+       unity near 29 to 46 MHz with 43 to 52 dB at 1 kHz, and no trim is
+       used.
+     - output_cm_settling, ocm_level, cm_phase_margin (output loop)
+   * - 25
+     - A bootstrapped input switch contradicts the specification's
+       transmission gates and reaches about 2.15 V above the substrate at
+       fast_cold.
+     - high
+     - The input gate stays a transmission gate.
+     - reading of cells/sampler.spice
+   * - 26
+     - Widening the gate has a floor, because the 200 ohm source drives the
+       capacitance spread that a wider gate adds.
+     - medium
+     - The gate's NMOS is 240/0.3 um in four 60 um fingers, where the kit's
+       model lowers its threshold near the middle of the range, and its PMOS
+       is 120/0.2 um. The worst two-term budget is 98 ps against 160 ps, and
+       the phase generator's delay and gaps hold with the new load (design
+       note on the input gate over the shifted range).
+     - ``make sweep``, sfdr_cm_low, sfdr_cm_high, function, power
+   * - 27
+     - Drawing every block in configurations of its own does not fit in
+       CI, and the phase generator's drivers cannot sit beside the switches
+       of two blocks.
+     - medium
+     - The model rows read one command bench. Drawing the sampler, the
+       phase generator and the bias block is not built yet and stands in
+       the open items.
+     - CI run time, open item blocks_drawn

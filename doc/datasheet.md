@@ -22,7 +22,10 @@ shorted together and the first-stage outputs equalized during track, so every
 hold starts from the common mode. In hold (clk high) each capacitor is
 flipped onto the OTA output, and the held differential output equals the
 sampled differential input. A continuous-time loop sets the first-stage
-common mode and a switched-capacitor loop sets the output common mode.
+common mode. The output common mode is sensed by switched capacitors and
+held on vocm by an error amplifier that drives the gates of the
+second-stage PMOS sources, so it sits on vocm inside every hold and not
+only after many periods.
 
 ```
                  clk (real edges)
@@ -38,7 +41,7 @@ common mode and a switched-capacitor loop sets the output common mode.
                   | vcmi                 | vbn vbnc vbp vbpc vclamp
             +-----+----------------------+--+  vref1 vbcm2 vocm
  iref  ---->|  bias (cascoded mirrors,      |
-            |  replicas, vocm divider)      |
+            |  replicas, stiff vocm divider)|
             +-------------------------------+
 ```
 
@@ -48,9 +51,9 @@ them.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | cascoded mirrors from iref, replicas for vbcm2 and vclamp, vcmi and vocm |
+| bias | cells/bias.spice | cascoded mirrors from iref, replicas for vref1, vbcm2 and vclamp, vcmi, and the vocm divider |
 | ota | cells/ota.spice | FVF-biased class-AB first stage, common-source second stage, Miller Cc with rppd Rz, equalizer |
-| cmfb | cells/cmfb.spice | continuous-time first-stage common-mode loop, switched-capacitor output loop |
+| cmfb | cells/cmfb.spice | continuous-time first-stage common-mode loop, switched-capacitor sensing of the output common mode and its error amplifier on vocm |
 | sampler | cells/sampler.spice | input, top-plate and flip gates, Cs, output short |
 | phasegen | cells/phasegen.spice | non-overlapping phases p1, p1e, p2 and their complements |
 | core | cells/core.spice | ota and cmfb, the drawn block |
@@ -256,12 +259,13 @@ the first three holds. `model/tone_tb.sv` writes the held samples of a
 coherent tone (195 cycles in 1024 samples) and `model/step_tb.sv` the
 settling step of the transistor testbench. `tools/sfdr.py` measures SFDR
 from a held record with a rectangular window, excluding DC, and fails on a
-missing, empty, non-numeric or non-coherent record. The sfdr bench fails
-when the held tone is more than 1 % off the input's 0.5 V amplitude, and the
-agree bench when the model's long-hold finals span more than 2 mV apart from
-the transistors'. The agree bench also prints tail_diff_mv, the largest gap
-between the two settling errors from 10 ns into each hold, which gates
-nothing.
+missing, empty, non-numeric or non-coherent record. The model bench fails
+when a held tone is more than 1 % off the input's 0.5 V amplitude, when the
+model's long-hold finals span more than 2 mV apart from the transistors', and
+when the tracking table does not cover each input centre's span. The model
+itself stops outside its table. The bench also prints tail_diff_mv, the
+largest gap between the two settling errors from 10 ns into each hold, which
+gates nothing.
 
 The model's noise is kT/C alone, as specified. It is 135 uV at tt against the
 noise row's estimate of 187 uV, which adds the OTA's own noise from .noise.
@@ -274,11 +278,13 @@ Every other size is explained beside its device in `cells/`.
 | Item | Size | Reason |
 |---|---|---|
 | Cs | cap_cmim 32.6 um square, 1.6 pF per side | kT/C share of the 200 uV noise row, with the feedback factor near 0.5 |
-| Input gates | NMOS 120/0.4 um, PMOS 120/0.3 um, 24 fingers | at most 120 ohm at mid-rail at slow_cold with the body effect, for the SFDR row |
+| Input gates | NMOS 240/0.3 um in four 60 um fingers, PMOS 120/0.2 um in 24 fingers | the even-order tracking delay about each input centre stays within its 160 ps budget (98 ps at worst), because the kit's NMOS threshold falls with finger width and moves the resistance peak up the range |
 | Input pair | 100 um, stacked 0.75, 0.5 and 0.35 um | the stack gives the first-stage gain that a long single device cannot, and 1.6 um of total length keeps the feedback factor at 0.46 to 0.57 |
 | FVF taps | 0.6 um beside a 2 um shunt, cascoded from vcmi | each load carries a fixed share of the opposite shunt's current, so the load falls as its side's pair current rises, and the cascode holds the share over corners |
-| Cc and Rz | cap_cmim 40 um square (2.4 pF), rppd 2 um by 8 um (about 1.1 kohm) | Cc sets the crossing near 40 to 75 MHz with at least 60 degrees, and Rz puts the zero near the output pole |
-| Output load | cap_cmim 22.5 um square across the outputs (0.76 pF) | holds the outputs against switch and resistor noise above the loop bandwidth and stays out of the common-mode loop |
+| Cc and Rz | cap_cmim 43 um square (2.8 pF), rppd 2 um by 8 um (about 1.1 kohm) | Cc sets the crossing near 40 to 65 MHz with at least 60 degrees and lowers the first stage's noise, and Rz puts the zero near the output pole |
+| Output load | cap_cmim 32 um square across the outputs (1.5 pF) | band-limits the second stage's and the nulling resistors' noise above the loop bandwidth and stays out of the common-mode loop |
+| Output common-mode amplifier | NMOS pair 16/1 um, 40 uA tail, PMOS loads copying the second-stage stack | gain inside the hold on the output common mode against vocm, crossing near 29 to 46 MHz |
+| vocm divider | rppd 0.5 um by 30 um each side, cap_cmim 40 um square | about 10 kohm, so the refresh capacitors do not pull vocm off half the supply |
 | Second stage | NMOS 28.5 um and PMOS 120 um, stacked 0.45 and 0.13 um | two high leaves each stack the headroom for 0.25 V of single-ended swing at 1.08 V |
 
 ## 7 Layout
@@ -302,31 +308,33 @@ drawn GDS (`make plots`).
 Each testbench is a plain ngspice deck in `benches/` that the sign-off runs at
 every corner. Every deck feeds the input through 200 ohm per side and the
 clock through 50 ohm with 0.1 ns edges, and loads the outputs with the next
-stage of `benches/nextstage.spice`. Transients start the phase latch in track
-and cm2 at the replica level vbcm2, so three clock periods of warm-up serve.
+stage of `benches/nextstage.spice`. Transients start the phase latch in track,
+cm2 at the replica level vbcm2 and the sensing node cmsense on vocm, so three
+clock periods of warm-up serve.
 The testbenches and their methods are listed below.
 
 | Testbench | Figure | Method |
 |---|---|---|
 | function | error_mv | staircase of six levels over +/-0.5 V, held value 40 ns into hold |
-| settle | settle_ns, ocm_mv | full-scale samples of both signs, last exit from 1 mV, long holds for the final values, which must span 1.0 V within 3 mV |
-| gain | gain_db | long holds at -0.5, -0.4, 0, +0.4 and +0.5 V, least segment gain |
+| settle | settle_ns, ocm_mv, ocm_level_mv | full-scale samples of both signs, last exit from 1 mV, long holds for the final values, which must span 1.0 V within 3 mV; output common mode 40 ns into each hold against its long-hold level and against vocm |
+| gain | gain_db | long holds at -0.5, -0.45, -0.4, 0, +0.4, +0.45 and +0.5 V, least segment gain |
+| headroom | margin_mv | drain-source margin over saturation of the top device of every signal-path stack at the end of both full-scale holds (schematic core) |
 | loop | pm_deg, ugf_mhz, beta | Tian probes at both summing nodes in a pinned hold point |
-| cmloop | pm_deg | Tian probes at cm1 and cm2 in hold (schematic core) |
+| cmloop | pm_deg | Tian probes at cm1 and at cm2, the output of the output common-mode amplifier, in hold (schematic core) |
 | fvf | pm_deg | FVF loop of cell a broken at its shunt gate at three operating points (schematic core) |
-| noise | noise_uv | .noise of the pinned hold circuit plus 2kT/(beta Cs), with beta measured in the same testbench |
-| coregain | gain_db | the core alone with the bias block and cap_cmim feedback, the same five holds as gain (`signoff/core.toml`) |
+| noise | noise_uv | .noise of the pinned hold circuit plus 2kT/(beta Cs), with beta measured in the same testbench; `tools/noise_groups.py` groups the noise by the devices' nets, so the groups read on the extracted core |
+| coregain | gain_db | the core alone with the bias block and cap_cmim feedback, the same seven holds as gain (`signoff/core.toml`) |
 | startup | startup_us | supply ramp from zero with the clock running |
 | power | power_mw | supply power with a 1.9 MHz full-scale tone |
-| sfdr (command) | sfdr_db | model parameters from the transistors, a coherent tone through the model, tools/sfdr.py |
-| agree (command) | settle_diff_ns | the settle testbench on the transistors against the same step on the model |
+| model (command) | sfdr_db, sfdr_cm_low_db, sfdr_cm_high_db, settle_diff_ns | model parameters from the transistors once per corner, a coherent tone through the model at vdd/2 and 50 mV to each side measured by tools/sfdr.py, and the settle testbench on the transistors against the same step on the model |
 
 The AC testbenches (loop, noise, cmloop, fvf) include one opened top level,
 `benches/sylhold_open.spice`, generated from `cells/sylhold.spice` by
 `tools/open_top.py` and compared with a fresh copy at sign-off. They first run
 a transient of the clocked circuit into a long hold, then pin the floating
 summing nodes at its levels and cm2 by a servo on the output common mode,
-through 1 GH inductors, from the start guesses of
+and cmsense at its transient level, through 1 GH inductors, from the start
+guesses of
 `benches/hold_levels.spice`. Each prints the operating-point error at the
 summing nodes, the common-mode levels and the supply current, and gives no
 figure when one exceeds 10 mV or 1 %.
@@ -339,6 +347,7 @@ simulates.
 | loop | summing nodes, ports of the core | extracted |
 | noise | summing nodes, ports of the core | extracted |
 | cmloop | cm1 and cm2, inside the core | schematic (ota and cmfb) |
+| headroom | none, devices read by name | schematic (ota and cmfb) |
 | fvf | shunt gate of FVF cell a, inside the OTA | schematic (generated OTA copy and cmfb) |
 
 `benches/ota_fvfbreak.spice` is generated from `cells/ota.spice` by
@@ -349,8 +358,7 @@ patch in `tests/faults/`. One wires the Miller capacitors past their nulling
 resistors and must fail the phase-margin row. One feeds the p2b driver from
 the p2 tap of the phase generator and must fail the typical function row. One
 draws the input gate's PMOS a tenth as wide, so the tracking resistance climbs
-with level, and must fail the model's sfdr row (it reads 50.45 dB at slow_cold
-and misses at three corners in CI). One drops a row of
+with level, and must fail the model's sfdr row (FAULT_SFDR). One drops a row of
 substrate ties from the drawn core and must fail its DRC.
 
 ## 9 Open items

@@ -30,7 +30,7 @@ Figures are at the crossing. The span errors are given for the common mode 50 mV
 | l | pair, loads and trim as d, bias as committed | 67.48 | 2.95 / 2.20 | 28.1 / 32.6 |
 | m | pair 75 um, fixed loads 7.5 um, trim 5.25 um, bias as committed | not run | 3.89 / 2.33 | 50 / 31.5 |
 
-In j the pair drew more current than the narrowed loads could carry, and the first stage lost its balance. The narrower pair in d and l lowered the shunt gate from about 0.71 V to 0.63 V at the crossing, which also eases the FVF window.
+The table holds twelve lettered attempts (there is no c), and m has no gain run. In j the pair drew more current than the narrowed loads could carry, and the first stage lost its balance. The narrower pair in d and l lowered the shunt gate from about 0.71 V to 0.63 V at the crossing, which also eases the FVF window.
 
 ## Regressions at the sign-off corners
 
@@ -48,10 +48,10 @@ A pair near 60 um meets both crossing rows. It would need a faster loop at slow_
 
 ## After the headroom and pair repairs
 
-The repairs described in the design notes on full-scale headroom and on the feedback factor (second-stage stacks two high, resized replicas, follower replica diode 6 um, pair stack 0.75, 0.5 and 0.35 um) count as the fourteenth and fifteenth attempts here. With the core extracted from its layout the whole sign-off run (`signoff run signoff/sylhold.toml`) reads 64.71 dB at the crossing, and with the input common mode 50 mV low the finals span 1.0 V within 3.15 mV (settling in 27.6 ns). With the tt models at the same point the gain is 68.72 dB and both common-mode offsets settle (27.8 and 29.2 ns), so the typical process meets every crossing row there.
+The repairs described in the design notes on full-scale headroom and on the feedback factor (second-stage stacks two high, resized replicas, follower replica diode 6 um, pair stack 0.75, 0.5 and 0.35 um) count as the thirteenth and fourteenth attempts here. With the core extracted from its layout the whole sign-off run (`signoff run signoff/sylhold.toml`) reads 64.71 dB at the crossing, and with the input common mode 50 mV low the finals span 1.0 V within 3.15 mV (settling in 27.6 ns). With the tt models at the same point the gain is 68.72 dB and both common-mode offsets settle (27.8 and 29.2 ns), so the typical process meets every crossing row there.
 
 ## After the output common-mode loop
 
-The output common-mode loop of the design note on the output common mode in hold counts as the sixteenth attempt here. It holds the output common mode within 7.5 mV of vocm 40 ns into every full-scale hold, so the lower output of a full-scale hold no longer sits 30 to 75 mV below where the second stage needs it. With the core extracted from its layout, the sign-off simulation of the gain testbench, which now holds -0.5, -0.45, -0.4, 0, 0.4, 0.45 and 0.5 V and prints its least 50 mV segment (`signoff sim signoff/sylhold.toml gain --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`), reads 66.78 dB at the crossing and 68.55 dB with the tt models at the same point. The settle testbench of the same attempt (`signoff sim signoff/sylhold.toml settle --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`) reads a span error of 2.50 mV with the input common mode 50 mV low at the crossing and 1.87 mV with it 50 mV high, and settling in 27.67 and 28.21 ns, so both rows are met there.
+The output common-mode loop of the design note on the output common mode in hold counts as the fifteenth attempt here. It holds the output common mode within 7.5 mV of vocm 40 ns into every full-scale hold, so the lower output of a full-scale hold no longer sits 30 to 75 mV below where the second stage needs it. With the core extracted from its layout, the sign-off simulation of the gain testbench, which now holds -0.5, -0.45, -0.4, 0, 0.4, 0.45 and 0.5 V and prints its least 50 mV segment (`signoff sim signoff/sylhold.toml gain --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`), reads 66.78 dB at the crossing and 68.55 dB with the tt models at the same point. The settle testbench of the same attempt (`signoff sim signoff/sylhold.toml settle --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 3`) reads a span error of 2.50 mV with the input common mode 50 mV low at the crossing and 1.87 mV with it 50 mV high, and settling in 27.67 and 28.21 ns, so both rows are met there.
 
 The crossing configuration's gain runs at 85 C and 1.08 V (`signoff sim crossings/crossings.toml gain --corner CORNER --samples 0 -j 3`, extracted core) read 66.78 dB at ff with bcs passives, 66.97 dB at ff with wcs passives, 68.35 dB at tt with bcs passives and 68.73 dB at tt with wcs passives. The ff point with wcs passives, which read 62.47 dB before, now meets the row as well. Its 2.2 dB deficit against bcs passives was never traced, and with the new loop it is down to 0.2 dB in favour of wcs.
