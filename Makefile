@@ -6,7 +6,7 @@ CORNER     ?= tt
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test setup gen layout unit rules signoff results sweep crossings plots clean
+.PHONY: sim test setup gen layout unit rules signoff results sweep crossings crossing-runs plots clean
 
 #-- main job: the track-and-hold at one corner ----------------------
 sim:
@@ -65,22 +65,25 @@ CROSSING_DOC     ?= doc/crossings
 crossings: layout
 	mkdir -p $(CROSSING_OUT)
 	rm -f $(CROSSING_OUT)/*.status
-	for corner in $(CROSSINGS); do \
-	    signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
-	        -j $(CROSSING_JOBS) --out $(CROSSING_OUT)/$$corner > $(CROSSING_OUT)/$$corner.log 2>&1; \
-	    echo $$? > $(CROSSING_OUT)/$$corner.status; \
-	    cat $(CROSSING_OUT)/$$corner.log; \
-	done
-	for corner in $(CROSSINGS_CM); do \
-	    signoff sim $(CROSSING_CONFIG) settle --corner $$corner --at cm_offset=-0.05,0.05 \
-	        --samples 0 -j 2 --out $(CROSSING_OUT)/$$corner.cm_offset \
-	        > $(CROSSING_OUT)/$$corner.cm_offset.log 2>&1; \
-	    echo $$? > $(CROSSING_OUT)/$$corner.cm_offset.status; \
-	    cat $(CROSSING_OUT)/$$corner.cm_offset.log; \
-	done
+	$(MAKE) crossing-runs
 	$(PYTHON) crossings/tables.py --runs $(CROSSING_OUT) --doc $(CROSSING_DOC) \
 	    --corners "$(CROSSINGS)" --cm-corners "$(CROSSINGS_CM)" \
 	    --benches "$(CROSSING_BENCHES)" --jobs $(CROSSING_JOBS)
+
+# One run a crossing, so make -j runs several side by side. Each keeps
+# its log and exit status for the tables.
+crossing-runs: $(CROSSINGS:%=$(CROSSING_OUT)/%.status) \
+               $(CROSSINGS_CM:%=$(CROSSING_OUT)/%.cm_offset.status)
+
+$(CROSSING_OUT)/%.cm_offset.status:
+	signoff sim $(CROSSING_CONFIG) settle --corner $* --at cm_offset=-0.05,0.05 \
+	    --samples 0 -j 2 --out $(CROSSING_OUT)/$*.cm_offset \
+	    > $(CROSSING_OUT)/$*.cm_offset.log 2>&1; echo $$? > $@
+
+$(CROSSING_OUT)/%.status:
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 \
+	    -j $(CROSSING_JOBS) --out $(CROSSING_OUT)/$* > $(CROSSING_OUT)/$*.log 2>&1; \
+	    echo $$? > $@
 
 # Datasheet curves, drawn from fresh settle, loop and model runs. The
 # sim commands may end non-zero on the crossing rows that miss, so the

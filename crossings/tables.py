@@ -283,9 +283,11 @@ def readme(names, corners, runs, cm_runs, benches, jobs, layouts):
         f"    signoff sim {CONFIG} settle --corner CROSSING --at cm_offset=-0.05,0.05 "
         "--samples 0 -j 2",
         "",
-        "Each crossing keeps its page here (CROSSING.md) with the sign-off tables "
-        "unchanged. A run that stops or prints no figure is a miss. The target "
-        "writes every page and then fails if any run was not met.",
+        "The runs are independent, so `make -j4 crossings CROSSING_JOBS=2` runs "
+        "four crossings side by side. Each crossing keeps its page here "
+        "(CROSSING.md) with the sign-off tables unchanged. A run that stops or "
+        "prints no figure is a miss. The target writes every page and then fails "
+        "if any run was not met.",
         "",
         "## 3 Results",
         "",
