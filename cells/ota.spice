@@ -90,9 +90,9 @@ xccn    rcn    outn               cap_cmim      w=43u   l=43u
 * Holds the outputs against switch and resistor noise above the loop
 * bandwidth, where the loop no longer sets their impedance. Placed
 * across the outputs, so it counts twice and stays out of the common
-* mode loop. At 32 um it is twice the first cut, which brings the
-* estimate at 85 C with bcs passives under 200 uV while settling at
-* slow_hot stays near 32 ns.
-xcld    outp   outn               cap_cmim      w=32u   l=32u
+* mode loop. At 27 um it is 1.44 times the first cut, which brings
+* the estimate at 85 C with bcs passives under 200 uV. A larger load
+* rings at fast_cold and settles there in 25 ns instead of 19 ns.
+xcld    outp   outn               cap_cmim      w=27u   l=27u
 
 .ends ota

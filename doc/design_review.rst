@@ -471,7 +471,7 @@ not built yet and stand in the open items. No limit was eased.
        read zero on the extracted core.
      - medium
      - Cc from 40 to 43 um square and the differential output load from
-       22.5 to 32 um square (design note on the noise margin). The groups
+       22.5 to 27 um square (design note on the noise margin). The groups
        are matched by the devices' nets in ``tools/noise_groups.py``, which
        reads the run's netlist, so they read on the extracted core.
      - noise at every corner, crossing runs, tests/test_noise_groups.py

@@ -282,7 +282,7 @@ Every other size is explained beside its device in `cells/`.
 | Input pair | 100 um, stacked 0.75, 0.5 and 0.35 um | the stack gives the first-stage gain that a long single device cannot, and 1.6 um of total length keeps the feedback factor at 0.46 to 0.57 |
 | FVF taps | 0.6 um beside a 2 um shunt, cascoded from vcmi | each load carries a fixed share of the opposite shunt's current, so the load falls as its side's pair current rises, and the cascode holds the share over corners |
 | Cc and Rz | cap_cmim 43 um square (2.8 pF), rppd 2 um by 8 um (about 1.1 kohm) | Cc sets the crossing near 40 to 65 MHz with at least 60 degrees and lowers the first stage's noise, and Rz puts the zero near the output pole |
-| Output load | cap_cmim 32 um square across the outputs (1.5 pF) | band-limits the second stage's and the nulling resistors' noise above the loop bandwidth and stays out of the common-mode loop |
+| Output load | cap_cmim 27 um square across the outputs (1.1 pF) | band-limits the second stage's and the nulling resistors' noise above the loop bandwidth and stays out of the common-mode loop |
 | Output common-mode amplifier | NMOS pair 16/1 um, 40 uA tail, PMOS loads copying the second-stage stack | gain inside the hold on the output common mode against vocm, crossing near 29 to 46 MHz |
 | vocm divider | rppd 0.5 um by 30 um each side, cap_cmim 40 um square | about 10 kohm, so the refresh capacitors do not pull vocm off half the supply |
 | Second stage | NMOS 28.5 um and PMOS 120 um, stacked 0.45 and 0.13 um | two high leaves each stack the headroom for 0.25 V of single-ended swing at 1.08 V |
