@@ -1,0 +1,27 @@
+# Model agreement lost on the asymmetric extracted core
+
+After the output common-mode loop, the new input gate and the noise repair, the model bench (`signoff sim signoff/sylhold.toml model --samples 0`, extracted core) reads the settling times below. The model_agreement row (at most 5 ns apart on either step) is missed at tt and slow_cold.
+
+| Corner | Transistors, rising and falling | Model, rising and falling | Apart |
+|---|---|---|---|
+| tt | 15.25 ns, 22.45 ns | 22.59 ns, 22.97 ns | 7.34 ns |
+| slow_cold | 30.16 ns, 27.56 ns | 31.79 ns, 32.60 ns | 5.04 ns |
+| slow_hot | 31.06 ns, 30.13 ns | 32.84 ns, 33.78 ns | 3.65 ns |
+| fast_cold | 18.63 ns, 18.85 ns | 17.74 ns, 17.87 ns | 0.98 ns |
+
+## Cause
+
+The extracted transistors settle 7.2 ns apart on the two signs of the same full-scale step at tt, which a fully differential circuit does not do by itself. The settle testbench on the schematic core (`signoff sim signoff/sylhold.toml settle --corner tt,slow_cold --schematic --samples 0`) reads 20.64 and 19.29 ns at tt and 29.94 and 29.25 ns at slow_cold, within 1.4 ns of each other and within 3.4 ns of the model on either step. The extracted core of the same run carries 90.7 fF on its inp net (the summing node sump) and 115.0 fF on inn, and 147.7 fF on o1p against 175.2 fF on o1n, so the drawing's imbalance of the review of the drawn core (finding 18) now shows as an even-order difference between the two steps. The model is symmetric by construction and lands between the two. Before the new loop the extracted steps lay closer together and the row was met (1.70 to 3.22 ns apart).
+
+## Attempts
+
+Each is a run of the model's step testbench in Icarus on the parameter files of the runs above, with loop_ugf scaled by hand, set beside the same transistor steps. They were analysis, and no model change was kept, because the model should follow the balanced core and not the drawing's error.
+
+| Name | loop_ugf | Apart at tt | Apart at slow_cold |
+|---|---|---|---|
+| a1 | as extracted | 7.31 ns | 5.02 ns |
+| a2 | 1.5 times | 4.68 ns | 2.77 ns |
+| a3 | 2 times | 10.19 ns | 4.51 ns |
+| a4 | 3 times | 32.68 ns | 22.37 ns |
+
+A faster loop in the model rings before it matches the faster step, so no single loop speed follows both signs. The row stands in signoff/pending until the core's differential nets are drawn as mirror images, which the balanced drawing of the plan's revision requires.
