@@ -22,9 +22,9 @@ SOURCES = {
                   "schematic, as bias, sampler and phasegen are here."),
     "schematic": ("Schematic",
                   "Their testbenches simulate every block from its schematic,\n"
-                  "because their loops open inside the core. The table below\n"
-                  "gives each such row with the worst figure over its corners\n"
-                  "and the run that made it."),
+                  "because they break loops inside the core or read its\n"
+                  "devices by name. The table below gives each such row with\n"
+                  "the worst figure over its corners and the run that made it."),
     "model": ("Model",
               "Their command benches run the real-number model in Icarus,\n"
               "with its parameters taken from transistor runs of the same\n"

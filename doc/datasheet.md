@@ -363,15 +363,16 @@ substrate ties from the drawn core and must fail its DRC.
 
 ## 9 Open items
 
-The items below are not met. Each is listed in `signoff/pending` with its
-reason and the attempts made.
+The items below are not met or not built. Each is listed in
+`signoff/pending` with its reason and the attempts made.
 
 | Item | Figure | Reason |
 |---|---|---|
-| output_cm_settling | 15.38 mV at tt against 10 mV | the summing-node common mode drifts through hold and the first-stage loop passes it to the output, three attempts recorded |
-| dc_gain_fast_hot_low | 64.71 dB at ff, 85 C, 1.08 V against 66 dB | fifteen attempts recorded, none without a loss at a locked corner |
-| settling_fast_hot_low | finals span 1.0 V within 3.15 mV against 3 mV | same crossing, input common mode 50 mV low |
-| fvf_recovery | 43 to 58 ns against the plan's 3 ns | the FVF nodes follow the output common-mode drift in hold |
-| model_fvf_recovery | no term of its own | the slew line and the fitted loop modes stand in, within 3.2 ns of the transistors |
-| crossing_noise_hot_bcs | up to 210.3 uV against 200 uV | bcs passives at 85 C, outside the locked corners |
-| crossing_dc_gain_hot_low_wcs | 62.47 dB against 66 dB | ff with wcs passives at 85 C and 1.08 V, outside the locked corners |
+| model_agreement | 7.34 ns at tt and 5.04 ns at slow_cold against 5 ns | the extracted core settles 7.2 ns apart on the two signs of a step at tt because its summing nodes and first-stage outputs are unbalanced, which the symmetric model cannot follow; the schematic core settles within 3.4 ns of the model |
+| headroom_full_scale | -23.6 mV on the second-stage NMOS stack at slow_hot against the plan's 50 mV | no level of vocm gives both second-stage stacks 50 mV at 0.25 V of swing per side, three attempts recorded; the dc_gain row is met |
+| fvf_recovery | 12.4 to 19.7 ns against the plan's 3 ns | not yet traced; settling meets its row |
+| model_fvf_recovery | no term of its own | the slew line and the fitted loop modes stand in |
+| core_balance, balance_check | not built | the core's differential nets are not yet drawn as mirror images or checked for capacitance balance |
+| blocks_drawn, fault_block_layout | not built | the sampler, the phase generator and the bias block are schematics with estimated wire loads |
+| transistor_tones | not built | no recorded transistor tone beside the model |
+| model_params_include | not built | the model reads a parameter file at run time |
