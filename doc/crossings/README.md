@@ -25,60 +25,40 @@ The crossings are set as follows.
 
 `make crossings` builds the drawn core and runs, for each crossing,
 
-    signoff sim crossings/crossings.toml function settle gain startup loop cmloop fvf noise --corner CROSSING --samples 0 -j 3
+    signoff sim crossings/crossings.toml function settle gain startup loop cmloop fvf noise --corner CROSSING --samples 0 -j 2
 
 and at 85 C and 1.08 V also settle with the input common mode 50 mV below and above half the supply,
 
     signoff sim crossings/crossings.toml settle --corner CROSSING --at cm_offset=-0.05,0.05 --samples 0 -j 2
 
-Each crossing keeps its page here (CROSSING.md) with the sign-off tables unchanged. A run that stops or prints no figure is a miss. The target writes every page and then fails if any run was not met.
+The runs are independent, so `make -j4 crossings CROSSING_JOBS=2` runs four crossings side by side. Each crossing keeps its page here (CROSSING.md) with the sign-off tables unchanged. A run that stops or prints no figure is a miss. The target writes every page and then fails if any run was not met.
 
 ## 3 Results
 
 The figures of each crossing are listed below, with the misses in bold. The last two columns are the worst settling time and the worst long-hold span error with the input common mode 50 mV off.
 
-| Crossing | Function (mV) | Settling (ns) | Output CM (mV) | Gain (dB) | Loop PM (deg) | CM PM (deg) | FVF PM (deg) | Start-up (us) | Noise (uV) | Settling, CM off (ns) | Span error, CM off (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_bcs_cold | 0.7461 | 16.35 | 7.251 | 75.21 | 73.84 | 85.46 | 48.16 | 1.25 | 178.4 |  |  |
-| ss_bcs_hot | 1.063 | 26.69 | 7.911 | 67.11 | 65.63 | 76.42 | 48.62 | 1.45 | **210.3** |  |  |
-| ff_wcs | 0.8404 | 20.4 | **17.71** | 80.66 | 71.42 | 90.77 | 61.07 | 1.25 | 165.4 |  |  |
-| tt_wcs | 0.719 | 19.2 | **16.17** | 76.02 | 71.82 | 85.52 | 53.81 | 1.25 | 181.7 |  |  |
-| tt_bcs | 0.9279 | 19.96 | **14.44** | 75.86 | 63.99 | 83.77 | 54.11 | 1.35 | 194.2 |  |  |
-| tt_hot_low | 1.073 | 28.11 | **11.78** | 68.71 | 66.98 | 74.24 | 52.89 | 1.35 | 198.2 | 29.16 | 2.01 |
-| tt_bcs_hot_low | 1.209 | 27.07 | **10.38** | 68.61 | 63.63 | 72.61 | 52.58 | 1.35 | **208.1** | 28.49 | 2.22 |
-| tt_wcs_hot_low | 0.9331 | 23.14 | **13.75** | 68.8 | 70.3 | 75.7 | 53.17 | 1.35 | 190.8 | 25.69 | 1.85 |
-| ff_bcs_hot_low | 1.556 | 27.67 | **25** | **64.71** | 62.82 | 69.91 | 58.78 | 1.35 | **207.6** | **50** | 3.15 |
-| ff_wcs_hot_low | 1.448 | 29.65 | **30.28** | **62.47** | 68.73 | 74.07 | 59.91 | 1.25 | 188.5 | 32.24 | 2.92 |
+| Crossing | Function (mV) | Settling (ns) | Output CM (mV) | CM from vocm (mV) | Gain (dB) | Loop PM (deg) | CM PM (deg) | FVF PM (deg) | Start-up (us) | Noise (uV) | Settling, CM off (ns) | Span error, CM off (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_bcs_cold | 0.8406 | 18.79 | 7.304 | 7.311 | 79.23 | 73.68 | 59.57 | 66.35 | 1.05 | 166.1 |  |  |
+| ss_bcs_hot | 1.226 | 30.64 | 7.8 | 5.576 | 68.69 | 66.73 | 60.28 | 53.31 | 1.05 | 196.3 |  |  |
+| ff_wcs | 0.6168 | 19.21 | 4.734 | 2.095 | 80.32 | 74.37 | 59.44 | 62.64 | 0.95 | 152.6 |  |  |
+| tt_wcs | 0.7355 | 23.38 | 6.971 | 4.257 | 75.72 | 73.99 | 61.77 | 59.52 | 0.95 | 167.7 |  |  |
+| tt_bcs | 0.8702 | 22.5 | 7.93 | 3.936 | 75.5 | 66.13 | 59.53 | 59.53 | 0.95 | 181 |  |  |
+| tt_hot_low | 1.094 | 31.94 | 5.307 | 1.935 | 68.56 | 68.45 | 60.18 | 55.33 | 0.95 | 184.8 | 31.79 | 1.74 |
+| tt_bcs_hot_low | 1.392 | 30.73 | 6.019 | 1.999 | 68.36 | 65.14 | 58.86 | 55.11 | 0.95 | 194.6 | 31.13 | 1.92 |
+| tt_wcs_hot_low | 0.868 | 26.62 | 4.603 | 1.779 | 68.73 | 71.76 | 61.2 | 55.49 | 0.95 | 177.2 | 28.54 | 1.60 |
+| ff_bcs_hot_low | 1.628 | 31.67 | 2.84 | 3.456 | 66.7 | 65.11 | 57.1 | 57.23 | 0.95 | 194.7 | 32.14 | 2.52 |
+| ff_wcs_hot_low | 0.9478 | 33.86 | 1.889 | 3.422 | 66.93 | 71.07 | 59.42 | 57.55 | 0.95 | 175.9 | 33.59 | 2.12 |
 
 ## 4 Misses
 
-Every row that was not met is listed with its figure, in the sign-off's words.
-
-- ss_bcs_hot: noise, missed on the schematic: 210.33 uV (at most 200) at ss_bcs_hot
-- ff_wcs: output_cm_settling, missed on the schematic: 17.7059 mV (at most 10) at ff_wcs
-- tt_wcs: output_cm_settling, missed on the schematic: 16.1706 mV (at most 10) at tt_wcs
-- tt_bcs: output_cm_settling, missed on the schematic: 14.4431 mV (at most 10) at tt_bcs
-- tt_hot_low: output_cm_settling, missed on the schematic: 11.7837 mV (at most 10) at tt_hot_low
-- tt_hot_low: output_cm_settling, missed on the schematic: 25.1225 mV (at most 10) at tt_hot_low cm_offset=0.05; 2 values from 4.9134 to 25.122, 1 outside
-- tt_bcs_hot_low: output_cm_settling, missed on the schematic: 10.3809 mV (at most 10) at tt_bcs_hot_low
-- tt_bcs_hot_low: noise, missed on the schematic: 208.061 uV (at most 200) at tt_bcs_hot_low
-- tt_bcs_hot_low: output_cm_settling, missed on the schematic: 23.9015 mV (at most 10) at tt_bcs_hot_low cm_offset=0.05; 2 values from 3.2108 to 23.901, 1 outside
-- tt_wcs_hot_low: output_cm_settling, missed on the schematic: 13.7498 mV (at most 10) at tt_wcs_hot_low
-- tt_wcs_hot_low: output_cm_settling, missed on the schematic: 26.0867 mV (at most 10) at tt_wcs_hot_low cm_offset=0.05; 2 values from 6.6323 to 26.087, 1 outside
-- ff_bcs_hot_low: output_cm_settling, missed on the schematic: 24.9953 mV (at most 10) at ff_bcs_hot_low
-- ff_bcs_hot_low: dc_gain, missed on the schematic: 64.7126 dB (at least 66) at ff_bcs_hot_low
-- ff_bcs_hot_low: noise, missed on the schematic: 207.604 uV (at most 200) at ff_bcs_hot_low
-- ff_bcs_hot_low: settling, missed on the schematic: 50 ns (at most 40) at ff_bcs_hot_low cm_offset=-0.05; 2 values from 29.388 to 50, 1 outside
-- ff_bcs_hot_low: output_cm_settling, missed on the schematic: 46.0422 mV (at most 10) at ff_bcs_hot_low cm_offset=0.05; 2 values from 14.997 to 46.042, 2 outside
-- ff_wcs_hot_low: output_cm_settling, missed on the schematic: 30.278 mV (at most 10) at ff_wcs_hot_low
-- ff_wcs_hot_low: dc_gain, missed on the schematic: 62.4713 dB (at least 66) at ff_wcs_hot_low
-- ff_wcs_hot_low: output_cm_settling, missed on the schematic: 50.4069 mV (at most 10) at ff_wcs_hot_low cm_offset=0.05; 2 values from 19.876 to 50.407, 2 outside
+Every row was met at every crossing.
 
 The stretch goals below were not reached. They gate nothing.
 
-- ss_bcs_hot: dc_gain_stretch, missed on the schematic: 67.1072 dB (at least 72) at ss_bcs_hot
-- tt_hot_low: dc_gain_stretch, missed on the schematic: 68.7146 dB (at least 72) at tt_hot_low
-- tt_bcs_hot_low: dc_gain_stretch, missed on the schematic: 68.6136 dB (at least 72) at tt_bcs_hot_low
-- tt_wcs_hot_low: dc_gain_stretch, missed on the schematic: 68.7951 dB (at least 72) at tt_wcs_hot_low
-- ff_bcs_hot_low: dc_gain_stretch, missed on the schematic: 64.7126 dB (at least 72) at ff_bcs_hot_low
-- ff_wcs_hot_low: dc_gain_stretch, missed on the schematic: 62.4713 dB (at least 72) at ff_wcs_hot_low
+- ss_bcs_hot: dc_gain_stretch, missed on the schematic: 68.6925 dB (at least 72) at ss_bcs_hot
+- tt_hot_low: dc_gain_stretch, missed on the schematic: 68.5588 dB (at least 72) at tt_hot_low
+- tt_bcs_hot_low: dc_gain_stretch, missed on the schematic: 68.3579 dB (at least 72) at tt_bcs_hot_low
+- tt_wcs_hot_low: dc_gain_stretch, missed on the schematic: 68.7347 dB (at least 72) at tt_wcs_hot_low
+- ff_bcs_hot_low: dc_gain_stretch, missed on the schematic: 66.7037 dB (at least 72) at ff_bcs_hot_low
+- ff_wcs_hot_low: dc_gain_stretch, missed on the schematic: 66.9326 dB (at least 72) at ff_wcs_hot_low

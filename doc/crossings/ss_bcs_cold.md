@@ -8,7 +8,7 @@ The crossing ss_bcs_cold sets ss transistors, 1.08 V, -40 C, bcs passives.
 
 ## 2 Rows at the corner
 
-The run was `signoff sim crossings/crossings.toml function settle gain startup loop cmloop fvf noise --corner ss_bcs_cold --samples 0 -j 3`.
+The run was `signoff sim crossings/crossings.toml function settle gain startup loop cmloop fvf noise --corner ss_bcs_cold --samples 0 -j 2`.
 
 The sign-off reported the netlists as: Schematic of bias, phasegen, sampler.
 
@@ -16,19 +16,20 @@ The sign-off table follows, unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held differential output against the input level, whole circuit | at most 3 | 0.7461 | mV | ss_bcs_cold | 0.7461 | 0.7461 | met on the schematic |
-| Settling to 1 mV after a 1.0 Vpp differential step | at most 40 | 16.351 | ns | ss_bcs_cold | 16.351 | 16.351 | met on the schematic |
-| Output common mode 40 ns into hold, from its long-hold level | at most 10 | 7.2508 | mV | ss_bcs_cold | 7.2508 | 7.2508 | met on the schematic |
-| OTA differential DC gain | at least 66 | 75.207 | dB | ss_bcs_cold | 75.207 | 75.207 | met on the schematic |
-| OTA differential DC gain, stretch | at least 72 | 75.207 | dB | ss_bcs_cold | 75.207 | 75.207 | met on the schematic (stretch) |
-| Closed-loop differential phase margin in hold, with sampling and next-stage loads | at least 60 | 73.843 | deg | ss_bcs_cold | 73.843 | 73.843 | met on the schematic |
-| Phase margin of the continuous-time first-stage common-mode loop | at least 45 | 85.463 | deg | ss_bcs_cold | 85.463 | 85.463 | met on the schematic |
-| Phase margin of the flipped-voltage-follower local loops | at least 45 | 48.164 | deg | ss_bcs_cold | 48.164 | 48.164 | met on the schematic |
-| From supply ramp to correct output common mode and held samples | at most 5 | 1.25 | us | ss_bcs_cold | 1.25 | 1.25 | met on the schematic |
-| Integrated differential output noise in hold, .noise plus kT/C (estimate) | at most 200 | 178.45 | uV | ss_bcs_cold | 178.45 | 178.45 | met on the schematic |
+| Held differential output against the input level, whole circuit | at most 3 | 0.8406 | mV | ss_bcs_cold | 0.8406 | 0.8406 | met on the schematic |
+| Settling to 1 mV after a 1.0 Vpp differential step | at most 40 | 18.791 | ns | ss_bcs_cold | 18.791 | 18.791 | met on the schematic |
+| Output common mode 40 ns into hold, from its long-hold level | at most 10 | 7.3042 | mV | ss_bcs_cold | 7.3042 | 7.3042 | met on the schematic |
+| Output common mode 40 ns into both full-scale holds, from vocm | at most 15 | 7.3107 | mV | ss_bcs_cold | 7.3107 | 7.3107 | met on the schematic |
+| OTA differential DC gain | at least 66 | 79.226 | dB | ss_bcs_cold | 79.226 | 79.226 | met on the schematic |
+| OTA differential DC gain, stretch | at least 72 | 79.226 | dB | ss_bcs_cold | 79.226 | 79.226 | met on the schematic (stretch) |
+| Closed-loop differential phase margin in hold, with sampling and next-stage loads | at least 60 | 73.682 | deg | ss_bcs_cold | 73.682 | 73.682 | met on the schematic |
+| Phase margin of the continuous-time first-stage common-mode loop | at least 45 | 59.565 | deg | ss_bcs_cold | 59.565 | 59.565 | met on the schematic |
+| Phase margin of the flipped-voltage-follower local loops | at least 45 | 66.351 | deg | ss_bcs_cold | 66.351 | 66.351 | met on the schematic |
+| From supply ramp to correct output common mode and held samples | at most 5 | 1.05 | us | ss_bcs_cold | 1.05 | 1.05 | met on the schematic |
+| Integrated differential output noise in hold, .noise plus kT/C (estimate) | at most 200 | 166.14 | uV | ss_bcs_cold | 166.14 | 166.14 | met on the schematic |
 
 The settle testbench printed these holds and long-hold finals. A span error over 3 mV sets the settling figure to the whole 50 ns hold.
 
 | Point | Rising hold (ns) | Falling hold (ns) | Positive final (V) | Negative final (V) | Span error (mV) |
 |---|---|---|---|---|---|
-| nominal | 16.35 | 15.85 | 0.49880 | -0.49996 | 1.24 |
+| nominal | 18.79 | 18.69 | 0.49970 | -0.49935 | 0.95 |
