@@ -163,23 +163,14 @@ def test_missing_capacitance_fails(tmp_path):
         switch_sweep.read_capacitance(str(tmp_path / "absent.txt"))
 
 
-def test_capacitance_without_cs_fails(tmp_path):
-    path = tmp_path / "no_cs.txt"
-    path.write_text("cap 0.000 1.1e-12 2.1e-13\n")
-    with pytest.raises(switch_sweep.SweepError):
-        switch_sweep.read_capacitance(str(path))
-
-
-def test_negative_capacitance_fails(tmp_path):
-    path = tmp_path / "negative.txt"
-    path.write_text("cap 0.000 -1.1e-12 2.1e-13\ncs 1.6e-12\n")
-    with pytest.raises(switch_sweep.SweepError):
-        switch_sweep.read_capacitance(str(path))
-
-
-def test_repeated_level_fails(tmp_path):
-    path = tmp_path / "twice.txt"
-    path.write_text("cap 0.000 1.1e-12 2.1e-13\ncap 0 1.2e-12 2.1e-13\ncs 1.6e-12\n")
+@pytest.mark.parametrize("text", [
+    "cap 0.000 1.1e-12 2.1e-13\n",
+    "cap 0.000 -1.1e-12 2.1e-13\ncs 1.6e-12\n",
+    "cap 0.000 1.1e-12 2.1e-13\ncap 0 1.2e-12 2.1e-13\ncs 1.6e-12\n",
+], ids=["no_cs", "negative", "repeated_level"])
+def test_bad_capacitance_table_fails(tmp_path, text):
+    path = tmp_path / "capacitance.txt"
+    path.write_text(text)
     with pytest.raises(switch_sweep.SweepError):
         switch_sweep.read_capacitance(str(path))
 
