@@ -293,7 +293,10 @@ Every other size is explained beside its device in `cells/`.
 explicitly. The input pair is interdigitated in common centroid with dummies
 at both ends, the matched groups (FVF cells, loads and taps, second stage,
 CMFB pairs) sit side by side in one orientation, and Cc and Rz are mirrored
-for the two halves. `signoff run signoff/core.toml` holds the core to zero
+for the two halves. The output common-mode amplifier's pair and tail sit in
+the CMFB band, and its PMOS loads in a band of their own, because in the
+CMFB switch band they broke the kit's latch-up rule LU.a. The differential
+nets are not yet drawn as mirror images (section 9). `signoff run signoff/core.toml` holds the core to zero
 DRC errors in the kit's KLayout deck, an LVS match and its own dc_gain row on
 the extracted netlist. The kit's deck misses wide lines facing each other and
 passes an N+ area that lies only partly within 20 um of a tie, so
