@@ -5,6 +5,7 @@
 """Model SFDR at three input centres and settling against the transistors."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -206,25 +207,32 @@ def gate_span(track, centre, half_span=INPUT_SPAN):
 #-----------------------------------------------------------------
 
 def run_tones(folder, params):
-    """SFDR of the held tone at each input centre."""
-    results = []
-    for name, run, offset in TONES:
-        record = folder / run / "held.txt"
+    """SFDR of the held tone at each input centre, the three runs side by side."""
+    def run(run_name, offset):
+        record = folder / run_name / "held.txt"
         started = clock.monotonic()
-        run_model("tone_tb", folder / run, {"params": params, "out": record, "samples": SAMPLES,
-                                             "cycles": CYCLES, "seed": NOISE_SEED,
-                                             "source_ohm": SOURCE_OHM, "cm_offset": offset})
-        results.append((name, offset, tone_measurement(record), clock.monotonic() - started))
-    return results
+        run_model("tone_tb", folder / run_name, {"params": params, "out": record, "samples": SAMPLES,
+                                                  "cycles": CYCLES, "seed": NOISE_SEED,
+                                                  "source_ohm": SOURCE_OHM, "cm_offset": offset})
+        return tone_measurement(record), clock.monotonic() - started
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TONES)) as pool:
+        futures = [pool.submit(run, run_name, offset) for _, run_name, offset in TONES]
+        concurrent.futures.wait(futures)
+    return [(name, offset) + future.result() for (name, _, offset), future in zip(TONES, futures)]
 
 
-def compare_settling(folder, corner, params):
+def settle_deck(folder, corner):
+    """The transistors' settle testbench at the corner, its log and run time."""
+    started = clock.monotonic()
+    log = extract.run_ngspice(extract.write_deck("benches/settle.sp", folder / "settle",
+                                                 corner["header"], corner["netlist"]))
+    return log, clock.monotonic() - started
+
+
+def compare_settling(folder, log, params):
     """Settling of the model's step against the transistors' settle testbench."""
     settle = folder / "settle"
-    started = clock.monotonic()
-    log = extract.run_ngspice(extract.write_deck("benches/settle.sp", settle, corner["header"],
-                                                 corner["netlist"]))
-    deck_seconds = clock.monotonic() - started
     transistors = transistor_settling(log, settle)
 
     waveform = folder / "step" / "step_wave.txt"
@@ -238,14 +246,20 @@ def compare_settling(folder, corner, params):
         raise BenchError(f"the model's long-hold finals span {span * 1e3:+.2f} mV apart from the "
                          f"transistors', so its settling is not compared")
     tail = tail_difference(waveform, settle / "settle_wave.txt")
-    return transistors, model, span, tail, deck_seconds, step_seconds
+    return transistors, model, span, tail, step_seconds
 
 
 def bench_model(folder):
     corner = extract.corner_from_environment()
+
+    # The transistors' settle testbench needs no parameter, so it runs
+    # beside the extraction.
     started = clock.monotonic()
-    values = extract.extract(folder / "params")
-    extract_seconds = clock.monotonic() - started
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        settle = pool.submit(settle_deck, folder, corner)
+        values = extract.extract(folder / "params")
+        extract_seconds = clock.monotonic() - started
+        settle_log, deck_seconds = settle.result()
     params = folder / "params" / "sylhold.params"
 
     # input gate over each input's span
@@ -269,8 +283,7 @@ def bench_model(folder):
     print(f"gate_max_ohm = {max(gate[2] for gate in gates):.3f}")
 
     # settling against the transistors
-    transistors, model, span, tail, deck_seconds, step_seconds = compare_settling(folder, corner,
-                                                                                  params)
+    transistors, model, span, tail, step_seconds = compare_settling(folder, settle_log, params)
     for name in ("rising", "falling"):
         print(f"{name} step: transistors {transistors[name] * 1e9:.2f} ns, "
               f"model {model[name] * 1e9:.2f} ns")

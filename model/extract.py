@@ -9,6 +9,7 @@ sets in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -444,31 +445,54 @@ def write_parameters(path, corner, values):
 # Main
 #-----------------------------------------------------------------
 
+def run_decks(decks):
+    """Run independent decks side by side, one ngspice thread each.
+
+    Returns name -> (log, seconds). A failure of any deck is raised once
+    every deck has ended.
+    """
+    def run(deck):
+        started = time.monotonic()
+        log = run_ngspice(deck)
+        return log, time.monotonic() - started
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {name: pool.submit(run, deck) for name, deck in decks.items()}
+        concurrent.futures.wait(futures.values())
+    return {name: future.result() for name, future in futures.items()}
+
+
 def extract(out):
     corner = corner_from_environment()
     out = pathlib.Path(out)
     values = {"vdd": corner["vdd"], "temp": corner["temp"], "seconds": {}}
 
-    def timed(name, deck):
-        started = time.monotonic()
-        log = run_ngspice(deck)
-        values["seconds"][name] = time.monotonic() - started
-        return log
+    # decks, each in its own folder
+    offset_folder = out / "offset"
+    offset_folder.mkdir(parents=True, exist_ok=True)
+    header = offset_folder / "mismatch_header.spice"
+    header.write_text(mismatch_header(corner["header"], MISMATCH_SEED))
+    decks = {
+        "track":  write_deck("benches/model/track.sp", out / "track", corner["header"],
+                             corner["netlist"], capacitor_sizes(corner["netlist"])),
+        "swing":  write_deck("benches/model/swing.sp", out / "swing", corner["header"],
+                             corner["netlist"]),
+        "loop":   write_deck("benches/loop.sp", out / "loop", corner["header"], corner["netlist"]),
+        "offset": write_deck("benches/model/offset.sp", offset_folder, header, corner["netlist"]),
+    }
 
-    folder = out / "track"
-    timed("track", write_deck("benches/model/track.sp", folder, corner["header"], corner["netlist"],
-                              capacitor_sizes(corner["netlist"])))
-    values.update(track_parameters(folder))
+    # The four runs share nothing, so they run side by side.
+    runs = run_decks(decks)
+    logs = {name: log for name, (log, _) in runs.items()}
+    values["seconds"] = {name: seconds for name, (_, seconds) in runs.items()}
 
-    folder = out / "swing"
-    timed("swing", write_deck("benches/model/swing.sp", folder, corner["header"], corner["netlist"]))
-    values.update(swing_parameters(folder, corner["vdd"]))
+    values.update(track_parameters(out / "track"))
+    values.update(swing_parameters(out / "swing", corner["vdd"]))
 
     folder = out / "loop"
-    log = timed("loop", write_deck("benches/loop.sp", folder, corner["header"], corner["netlist"]))
-    values["beta"] = figure(log, "beta", folder)
-    values["phase_margin"] = figure(log, "pm_deg", folder)
-    values["ugf"] = figure(log, "ugf_mhz", folder) * 1e6
+    values["beta"] = figure(logs["loop"], "beta", folder)
+    values["phase_margin"] = figure(logs["loop"], "pm_deg", folder)
+    values["ugf"] = figure(logs["loop"], "ugf_mhz", folder) * 1e6
     values.update(loop_parameters(folder, values["ugf"], values["phase_margin"]))
 
     # the model carries the static error as g(vo) / beta
@@ -481,12 +505,7 @@ def extract(out):
         raise ExtractError(f"the hold loop would start {values['t_hold'] * 1e9:.2f} ns from the clock "
                            f"edge, not after it")
 
-    folder = out / "offset"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "mismatch_header.spice"
-    header.write_text(mismatch_header(corner["header"], MISMATCH_SEED))
-    log = timed("offset", write_deck("benches/model/offset.sp", folder, header, corner["netlist"]))
-    values["offset"] = figure(log, "offset_v", folder)
+    values["offset"] = figure(logs["offset"], "offset_v", offset_folder)
 
     write_parameters(out / "sylhold.params", corner["corner"], values)
     return values

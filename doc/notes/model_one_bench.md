@@ -19,6 +19,10 @@ The table below gives the run time of each step of the model bench, as it prints
 
 On the same machine the sfdr bench alone took 275 s at slow_cold, and at tt the sfdr and agree benches took about 304 and 331 s side by side. One corner of the model bench therefore costs one sfdr run plus one settle deck and two tones, and at tt it saves about 280 s of one core. The planted input-gate fault reruns the model bench at every corner, which costs 50 to 105 s more per corner than the sfdr run that it replaced.
 
+## Runs side by side
+
+The clean-clone CI run with the output common-mode loop took 2217 s, 878 s of it in the planted faults, where the input-gate fault reruns the model bench at every corner (about 500 s each). The four extraction decks and the transistors' settle testbench share nothing, so the bench now runs them side by side, one ngspice thread each, and the three tones as well. At tt the bench then took 206 s against 352 s, on a machine still busy with the CI run, with every figure unchanged to the last digit (84.63, 87.47 and 79.55 dB, 7.339 ns; `signoff sim signoff/sylhold.toml model --corner tt --samples 0 -j 1`). The swing deck (162 s) now sets the bench's time.
+
 ## Figures
 
 The table below gives the model bench's figures at each corner, from the runs above (extracted core). The gate's resistance is the tracking table's, at vdd/2 and at most over the inputs' span with either centre.
