@@ -267,8 +267,8 @@ itself stops outside its table. The bench also prints tail_diff_mv, the
 largest gap between the two settling errors from 10 ns into each hold, which
 gates nothing.
 
-The model's noise is kT/C alone, as specified. It is 135 uV at tt against the
-noise row's estimate of 187 uV, which adds the OTA's own noise from .noise.
+The model's noise is kT/C alone, as specified, so it stays below the noise
+row's estimate, which adds the OTA's own noise from .noise.
 
 ## 6 Sizes
 
@@ -361,7 +361,9 @@ patch in `tests/faults/`. One wires the Miller capacitors past their nulling
 resistors and must fail the phase-margin row. One feeds the p2b driver from
 the p2 tap of the phase generator and must fail the typical function row. One
 draws the input gate's PMOS a tenth as wide, so the tracking resistance climbs
-with level, and must fail the model's sfdr row (FAULT_SFDR). One drops a row of
+with level, and must fail the model's sfdr row (the patched copy read 53.52 dB at slow_cold when
+the present input gate was sized, from the sfdr command bench that the model
+bench has since replaced). One drops a row of
 substrate ties from the drawn core and must fail its DRC.
 
 ## 9 Open items
