@@ -43,11 +43,10 @@ each one. No limit of the specification was eased.
      - Input gates at most 120 ohm at mid-rail with at most 60 ohm of
        even-order spread at every corner, sized from a sweep at slow_cold.
        Their gate load is budgeted in the phase drivers.
-     - switch sweep (``make sweep``), sfdr row at every corner, whose
-       command bench prints the gate's mid-rail resistance and spread. The
-       model reads 68.7 dB at slow_cold and 72.9 to 79.4 dB at the other
-       corners (``signoff sim signoff/sylhold.toml sfdr agree --samples 0``,
-       extracted core)
+     - switch sweep (``make sweep``), which judges the gate about each input
+       centre, and the sfdr, sfdr_cm_low and sfdr_cm_high rows at every
+       corner, whose model bench prints the gate's mid-rail resistance and
+       its largest over each input span (finding 17)
    * - 3
      - At slow_cold minimum-length switches conduct nothing from about 0.45 to
        0.64 V, which holds the flip switches, the output short, the CMFB
@@ -357,7 +356,7 @@ taken and the run that covers it. No limit was eased.
      - medium
      - The static error is taken from the held outputs of the swing
        testbench against their inputs, and the model carries it as g(vo)/beta.
-     - agree bench span check at every corner
+     - model bench span check at every corner
    * - M5
      - A pole-zero doublet below the fit's band (0.3 MHz) is not seen by the
        fit's checks, while its slow tail would set settling.
@@ -382,7 +381,7 @@ taken and the run that covers it. No limit was eased.
        had settled (-1.500 mV against -1.315 mV later at slow_cold).
      - low
      - The offset testbench runs ten periods and reads at 995 ns.
-     - parameter files of the sfdr and agree benches
+     - parameter files of the model bench
    * - M8
      - A comment in the loop testbench said the model takes the loop at full
        scale, which it does not.
@@ -393,8 +392,9 @@ taken and the run that covers it. No limit was eased.
      - The sfdr and agree benches each run the whole extraction, about four
        of their five and a half minutes, at every corner.
      - low
-     - None. The command benches share no results by rule. CI prints its run
-       time.
+     - None at first, because the command benches share no results by rule.
+       Later one model bench took both rows and extracts once per corner,
+       with its independent decks side by side (finding 21).
      - CI run time
 
 5. Review of the drawn core and the model
