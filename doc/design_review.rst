@@ -482,8 +482,9 @@ not built yet and stand in the open items. No limit was eased.
      - One model bench extracts once per corner and gives the SFDR at three
        input centres and the settling agreement. The new figures come from
        runs that CI already makes (ocm_level from settle, the offset SFDR
-       from the model bench). The headroom testbench runs at the two slow
-       corners only.
+       from the model bench), and the model bench runs its independent decks
+       and tones side by side. The headroom testbench runs at the two slow
+       corners only. The clean-clone CI run took 1669 s.
      - CI run time printed by the CI script
    * - 22
      - The open items cited thirteen attempts from a note that lists twelve

@@ -115,71 +115,85 @@ in `doc/results/` hold the same rows per netlist source, written by
 ### 4.1 Transistors, extracted core
 
 The rows below come from `signoff run signoff/sylhold.toml` and
-`signoff run signoff/core.toml` in CI.
+`signoff run signoff/core.toml`, run whole by CI on a clean clone.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| function_typical | at most 3 mV | 0.82 mV | tt |
-| function | at most 3 mV | 0.82 mV | tt |
-| settling | at most 40 ns | 28.58 ns | slow_hot |
-| settling_yield | at least 39 of 40 samples | 40 of 40 | slow_cold |
-| dc_gain | at least 66 dB | 67.16 dB | slow_hot |
-| dc_gain (core alone) | at least 66 dB | 67.08 dB | slow_hot |
-| dc_gain_stretch | at least 72 dB | 67.16 dB, missed | slow_hot |
-| phase_margin | at least 60 deg | 66.11 deg | fast_cold |
-| startup | at most 5 us | 1.35 us | slow_hot |
-| noise (estimate) | at most 200 uV rms | 194.68 uV | slow_hot |
-| power | at most 2.8 mW | 1.065 mW | tt |
-| output_cm_settling | at most 10 mV | 15.38 mV, missed | tt |
-| dc_gain_fast_hot_low | at least 66 dB | 64.71 dB, missed | ff, 85 C, 1.08 V |
-| settling_fast_hot_low | at most 40 ns | 50 ns, missed | ff, 85 C, 1.08 V, input common mode 50 mV low |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical | at most 3 mV | 0.801 mV | tt | met |
+| function | at most 3 mV | 0.8835 mV | slow_hot | met |
+| settling | at most 40 ns | 31.0615 ns | slow_hot | met |
+| settling_yield | at least 0.975 | 1 | slow_cold, 40 samples | met |
+| dc_gain | at least 66 dB | 69.0721 dB | slow_hot | met |
+| dc_gain (core alone) | at least 66 dB | 69.0791 dB | slow_hot | met |
+| dc_gain_stretch | at least 72 dB | 69.0721 dB | slow_hot | missed (stretch) |
+| phase_margin | at least 60 deg | 68.6018 deg | fast_cold | met |
+| startup | at most 5 us | 0.95 us | tt | met |
+| noise | at most 200 uV | 180.28 uV | slow_hot | met |
+| power | at most 2.8 mW | 1.16058 mW | tt | met |
+| settling_fast_hot_low | at most 40 ns | 32.1448 ns | ff, 85 C, 1.08 V, input centre +50 mV | met |
+| dc_gain_fast_hot_low | at least 66 dB | 66.7037 dB | ff, 85 C, 1.08 V | met |
+| output_cm_settling | at most 10 mV | 7.4712 mV | tt | met |
+| ocm_level | at most 15 mV | 7.2614 mV | slow_cold | met |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It adds .noise of the pinned hold circuit from 1 kHz to 10 GHz to
 the sampled kT/C term, with the feedback factor measured in the same
-testbench. At ff, 85 C and 1.08 V with the input common mode 50 mV low the
-output settles in 27.6 ns, but the long-hold finals span 1.0 V only within
-3.15 mV, so the settle testbench reports the whole hold.
+testbench. At slow_hot the groups read 108.3 uV from the first stage, 65.2 uV from the second stage, 68.7 uV from the nulling resistors, 10.8 uV from the common-mode loops and 40.9 uV from the switches, bias, phases and next stage (`tools/noise_groups.py`,
+matched by the devices' nets on the extracted core).
 
 ### 4.2 Transistors, schematic core
 
-Two testbenches break loops inside the core, where the extracted netlist has
-no named node, so they simulate the schematic of ota and cmfb. Their rows
-come from `signoff run signoff/sylhold.toml`.
+Three testbenches break loops inside the core or read its devices by name,
+so they simulate the schematic of ota and cmfb. Their rows come from the
+same run. headroom_margin is a stretch row of the project on the plan's
+50 mV margin and gates nothing.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| cm_phase_margin | at least 45 deg | 78.80 deg | slow_hot |
-| fvf_phase_margin | at least 45 deg | 47.31 deg | slow_cold |
-| fvf_phase_margin_fast_hot_low | at least 45 deg | 52.89 deg | tt, 85 C, 1.08 V |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| cm_phase_margin | at least 45 deg | 57.6648 deg | fast_cold | met |
+| fvf_phase_margin | at least 45 deg | 53.6808 deg | slow_hot | met |
+| fvf_phase_margin_fast_hot_low | at least 45 deg | 55.3257 deg | tt, 85 C, 1.08 V | met |
+| headroom_margin | at least 50 mV | -23.6569 mV | slow_hot | missed (stretch) |
 
 ### 4.3 Model
 
-The model's rows come from the sfdr and agree command benches of
-`signoff run signoff/sylhold.toml`, which take the model's parameters from
-transistor runs of the corner being judged (core extracted). The table below
-gives each corner.
+The model's rows come from the model command bench of the same run, which
+takes the model's parameters from transistor runs of the corner being judged
+(core extracted) once, holds the tone at vdd/2 and 50 mV to each side, and
+sets the model's step beside the transistors' settle testbench. The table
+below gives each corner.
 
-| Corner | SFDR | Gate at mid-rail | Gate spread | Model settling | Transistor settling | Apart |
-|---|---|---|---|---|---|---|
-| tt | 77.50 dB | 29.4 ohm | 147 % | 19.98 ns | 21.33 ns | 1.70 ns |
-| slow_cold | 68.69 dB | 67.7 ohm | 195 % | 29.26 ns | 26.52 ns | 2.74 ns |
-| slow_hot | 72.88 dB | 58.9 ohm | 129 % | 30.24 ns | 28.58 ns | 2.45 ns |
-| fast_cold | 79.35 dB | 15.4 ohm | 157 % | 15.55 ns | 18.57 ns | 3.22 ns |
+| Corner | SFDR at vdd/2 | SFDR, centre -50 mV | SFDR, centre +50 mV | Gate at vdd/2 | Gate at most | Model settling | Transistor settling | Apart |
+|---|---|---|---|---|---|---|---|---|
+| tt | 84.63 dB | 87.47 dB | 79.55 dB | 9.6 ohm | 35.0 ohm | 22.97 ns | 22.45 ns | 7.34 ns |
+| slow_cold | 77.75 dB | 74.28 dB | 73.27 dB | 17.6 ohm | 77.6 ohm | 32.60 ns | 30.16 ns | 5.04 ns |
+| slow_hot | 84.23 dB | 81.47 dB | 77.85 dB | 17.8 ohm | 56.8 ohm | 33.78 ns | 31.06 ns | 3.65 ns |
+| fast_cold | 83.30 dB | 83.95 dB | 83.10 dB | 5.3 ohm | 19.4 ohm | 17.87 ns | 18.85 ns | 0.98 ns |
 
-The sfdr row (at least 66 dB) is met at every corner. Its stretch row (72 dB)
-is missed at slow_cold, where the third harmonic of the tracking path sets
-the figure. The gate spread is the range of the input gate's resistance over
-the input levels, as a share of its mid-rail value. The model_agreement row
-(at most 5 ns apart) is met at every corner. The settling columns give the
-worse of the two step signs, and the last column the worse difference. The
-row is set mostly by the slew line, which the model takes from a transistor
-step of the same kind, so it cannot tell a right hold loop from a wrong one
-by itself. The loop modes are held to the loop testbench's crossover and
-margin when they are fitted (section 5). The model's long-hold finals lie
-within 0.54 mV of the transistors' at every corner.
+The sfdr row and the project's rows on the input centre (at least 66 dB) are
+met at every corner, and so is the 72 dB stretch. The gate columns give the
+input gate's resistance from the tracking table, at vdd/2 and at most over
+the input's span about either centre. The settling columns give the worse of
+the two step signs and the last column the worse per-step difference. The
+model_agreement row (at most 5 ns) is missed at tt and slow_cold, because
+the extracted core settles up to 7.2 ns apart on the two signs of the same
+step while the symmetric model lands between them (design note on the model
+agreement on the asymmetric extracted core). It stands in the open items
+until the core's differential nets are drawn as mirror images.
 
-### 4.4 Curves
+### 4.4 Crossings
+
+`make crossings` ran every testbench but power at ten crossings of the
+specified ranges that no sign-off corner holds, ss with bcs passives, ff with
+wcs passives, tt with either, and tt and ff at 85 C and 1.08 V with each
+passive corner and the input common mode 50 mV to either side (extracted
+core). Every row was met at every crossing. The closest are noise at
+196.3 uV with ss transistors and bcs passives at 85 C, the DC gain at
+66.70 dB with ff transistors and bcs passives at 85 C and 1.08 V, and
+settling at 33.86 ns with ff transistors and wcs passives there. The tables
+are in `doc/crossings/`.
+
+### 4.5 Curves
 
 The settling error after a full-scale step is plotted below for both signs at
 the four corners (extracted core, `make plots`).
@@ -192,11 +206,9 @@ The differential loop gain in hold is plotted below at the four corners
 ![Differential loop gain in hold](img/loop_gain.png)
 
 The spectrum below is the model's held output for a 1.904 MHz tone of 1.0 Vpp
-at tt, 1024 samples, with the parameters of that corner. It was drawn by
-`tools/plots.py --spectrum` from the record of a
-`signoff sim signoff/sylhold.toml sfdr agree --samples 0` run with a 20 ps
-model step, which reads 77.49 dB there against 77.50 dB at the 50 ps step
-that the tone testbench now takes (`make plots` redraws it).
+at tt, 1024 samples, with the parameters of that corner, drawn by
+`make plots` from the record of a `signoff sim signoff/sylhold.toml model
+--corner tt --samples 0` run.
 
 ![Model SFDR spectrum](img/sfdr_spectrum.png)
 

@@ -35,3 +35,7 @@ The table below gives the model bench's figures at each corner, from the runs ab
 | fast_cold | 79.35 dB | 79.31 dB | 78.92 dB | 15.41 ohm | 36.29 ohm  | 3.216 ns |
 
 The sfdr_cm_high row (at least 66 dB) is missed at slow_cold with 61.95 dB, where the largest spur is the third harmonic. The input gate's resistance there rises from 67.7 ohm at vdd/2 to 147.6 ohm at 0.1 V above it, which lies at the centre of the input's span when the centre is 50 mV high. The input gate is still the one sized for the centred range, and the plan's revision on the input gate over the shifted input range sizes it again. No repair is tried in the model, because the model only carries the gate that the extraction measures. The row stands in signoff/pending with its figure.
+
+## With the present circuit
+
+With the input gate of the design note on the input gate over the shifted input range, the output common-mode loop and the noise repair, the clean-clone CI run (`signoff run signoff/sylhold.toml`, extracted core) reads 77.75, 74.28 and 73.27 dB at slow_cold for the centre at vdd/2, 50 mV low and 50 mV high, and at least 77.85 dB at the other corners, so sfdr, sfdr_cm_low, sfdr_cm_high and the 72 dB stretch are met at every corner. model_agreement is missed at tt and slow_cold (design note on the model agreement on the asymmetric extracted core). The whole CI run took 1669 s, 435 s of it in the planted faults.
