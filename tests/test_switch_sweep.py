@@ -136,14 +136,20 @@ def test_table_is_read_by_column():
     assert table["r_flip"] == [300.0, 250.0, 200.0]
 
 
-def test_garbled_table_fails():
-    with pytest.raises(switch_sweep.SweepError):
-        switch_sweep.read_table(os.path.join(CASES, "switch_r_garbled.txt"))
+READERS = [("read_table", "switch_r_garbled.txt"),
+           ("read_capacitance", "switch_r_capacitance_garbled.txt")]
 
 
-def test_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("reader, garbled", READERS, ids=["table", "capacitance"])
+def test_garbled_input_fails(reader, garbled):
     with pytest.raises(switch_sweep.SweepError):
-        switch_sweep.read_table(str(tmp_path / "absent.txt"))
+        getattr(switch_sweep, reader)(os.path.join(CASES, garbled))
+
+
+@pytest.mark.parametrize("reader", [reader for reader, _ in READERS], ids=["table", "capacitance"])
+def test_missing_input_fails(tmp_path, reader):
+    with pytest.raises(switch_sweep.SweepError):
+        getattr(switch_sweep, reader)(str(tmp_path / "absent.txt"))
 
 
 def test_capacitance_is_read_by_level():
@@ -151,16 +157,6 @@ def test_capacitance_is_read_by_level():
     assert levels == {-0.025: (1.2e-12, 2.0e-13), 0.0: (1.1e-12, 2.1e-13),
                       0.025: (9.0e-13, 2.2e-13)}
     assert cs == pytest.approx(1.6e-12)
-
-
-def test_garbled_capacitance_fails():
-    with pytest.raises(switch_sweep.SweepError):
-        switch_sweep.read_capacitance(os.path.join(CASES, "switch_r_capacitance_garbled.txt"))
-
-
-def test_missing_capacitance_fails(tmp_path):
-    with pytest.raises(switch_sweep.SweepError):
-        switch_sweep.read_capacitance(str(tmp_path / "absent.txt"))
 
 
 @pytest.mark.parametrize("text", [
