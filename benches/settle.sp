@@ -79,6 +79,44 @@ let settle_ok = settle_ns le 40
 echo "settle_ns = $&settle_ns"
 echo "settle_ok = $&settle_ok"
 
+* Band margin: 1 mV less the largest error of any lobe after the last
+* exit from the band, within the hold. A lobe starts where the error
+* first changes sign after the exit. With no lobe the error at the
+* end of the hold counts, and a hold that never enters the band gets
+* that error too.
+let errs_pos = vout - final_pos
+let errs_neg = vout - final_neg
+let exit_pos = settle_pos*1e-9 + 250.05n
+let exit_neg = settle_neg*1e-9 + 350.05n
+meas tran sign_pos find errs_pos at=$&exit_pos
+meas tran sign_neg find errs_neg at=$&exit_neg
+meas tran end_pos find errs_pos at=300n
+meas tran end_neg find errs_neg at=400n
+let lobe_pos = ((errs_pos * sign_pos) lt 0) * (t gt exit_pos) * (t le 300n)
+let lobe_neg = ((errs_neg * sign_neg) lt 0) * (t gt exit_neg) * (t le 400n)
+let start_pos = vecmin(t * lobe_pos + (1 - lobe_pos))
+let start_neg = vecmin(t * lobe_neg + (1 - lobe_neg))
+let tail_pos = vecmax(abs(errs_pos) * (t ge start_pos) * (t le 300n))
+let tail_neg = vecmax(abs(errs_neg) * (t ge start_neg) * (t le 400n))
+if start_pos gt 300n
+  let tail_pos = abs(end_pos)
+end
+if start_neg gt 400n
+  let tail_neg = abs(end_neg)
+end
+let tail = tail_pos
+if tail_neg > tail_pos
+  let tail = tail_neg
+end
+let band_margin_mv = (band - tail) * 1e3
+if span_err > 3e-3
+  let band_margin_mv = -1
+end
+let tail_pos_mv = tail_pos * 1e3
+let tail_neg_mv = tail_neg * 1e3
+echo "largest lobe after the last exit $&tail_pos_mv mV rising, $&tail_neg_mv mV falling"
+echo "band_margin_mv = $&band_margin_mv"
+
 * Output common mode 40 ns into each measured hold, against the end
 * of the long hold of the same sign
 let out_cm = (v(outp) + v(outn)) / 2
@@ -107,5 +145,25 @@ if level_neg_mv > level_pos_mv
   let ocm_level_mv = level_neg_mv
 end
 echo "ocm_level_mv = $&ocm_level_mv"
+
+* Output common mode against vocm from the time the differential
+* output first comes within 10 mV of its final value to the end of
+* each measured hold
+let cm_err = abs(out_cm - v(xdut.vocm))
+let err_abs_pos = abs(errs_pos)
+let err_abs_neg = abs(errs_neg)
+meas tran near_pos when err_abs_pos=10m fall=1 from=250.05n to=300n
+meas tran near_neg when err_abs_neg=10m fall=1 from=350.05n to=400n
+let excursion_pos = vecmax(cm_err * (t ge near_pos) * (t le 300n))
+let excursion_neg = vecmax(cm_err * (t ge near_neg) * (t le 400n))
+let near_pos_ns = (near_pos - 250.05n) * 1e9
+let near_neg_ns = (near_neg - 350.05n) * 1e9
+echo "within 10 mV at $&near_pos_ns ns rising, $&near_neg_ns ns falling"
+echo "common mode from vocm after that $&excursion_pos V rising, $&excursion_neg V falling"
+let cm_excursion_mv = excursion_pos * 1e3
+if excursion_neg > excursion_pos
+  let cm_excursion_mv = excursion_neg * 1e3
+end
+echo "cm_excursion_mv = $&cm_excursion_mv"
 .endc
 .end
