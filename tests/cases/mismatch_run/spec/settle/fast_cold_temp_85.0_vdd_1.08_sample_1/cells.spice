@@ -1,0 +1,5 @@
+* The cells of bench settle
+* core, extracted by Magic
+* bias
+* phasegen
+* sampler
