@@ -6,10 +6,11 @@ CORNER     ?= tt
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test setup gen layout unit rules signoff results sweep crossings crossing-runs plots clean
+.PHONY: sim test setup gen layout unit rules signoff results sweep crossings crossing-runs \
+        mismatch yield-record plots clean
 
 #-- main job: the track-and-hold at one corner ----------------------
-sim:
+sim: setup layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	@grep -h '^sample' build/signoff/sylhold.sim.function/spec/function/$(CORNER)/run.log
 
@@ -84,6 +85,37 @@ $(CROSSING_OUT)/%.status:
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 \
 	    -j $(CROSSING_JOBS) --out $(CROSSING_OUT)/$* > $(CROSSING_OUT)/$*.log 2>&1; \
 	    echo $$? > $@
+
+#-- mismatch records ------------------------------------------------
+# Settle with fixed-seed mismatch samples, at ff, 85 C, 1.08 V and at
+# slow_cold. The sim command ends non-zero when a row misses, so the
+# record is written anyway and states the misses itself. The run
+# folder is emptied first, so a failed run cannot leave an older
+# run's figures behind for the record.
+MISMATCH_SAMPLES ?= 40
+MISMATCH_JOBS    ?= 4
+MISMATCH_OUT     ?= build/mismatch
+MISMATCH_DOC     ?= doc/mismatch_fast_hot_low.md
+YIELD_OUT        ?= build/yield
+YIELD_DOC        ?= doc/mismatch_slow_cold.md
+
+MISMATCH_RUN = signoff sim $(CONFIG) settle --corner fast_cold --at temp=85 --at vdd=1.08 \
+               --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
+YIELD_RUN    = signoff sim $(CONFIG) settle --corner slow_cold \
+               --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(YIELD_OUT)
+
+mismatch: layout
+	rm -rf $(MISMATCH_OUT)
+	$(MISMATCH_RUN) || echo "sim ended with status $$?"
+	$(PYTHON) tools/mismatch_record.py $(MISMATCH_OUT) --samples $(MISMATCH_SAMPLES) \
+	    --corner "the fast, hot, low-supply crossing" --command "$(strip $(MISMATCH_RUN))" \
+	    --out $(MISMATCH_DOC)
+
+yield-record: layout
+	rm -rf $(YIELD_OUT)
+	$(YIELD_RUN) || echo "sim ended with status $$?"
+	$(PYTHON) tools/mismatch_record.py $(YIELD_OUT) --samples $(MISMATCH_SAMPLES) \
+	    --corner slow_cold --command "$(strip $(YIELD_RUN))" --out $(YIELD_DOC)
 
 # Datasheet curves, drawn from fresh settle, loop and model runs. The
 # sim commands may end non-zero on the crossing rows that miss, so the

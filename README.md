@@ -97,11 +97,12 @@ being judged.
 
 ## 3 Running it
 
-Two commands do all the work from a clean clone. The first runs the main job,
-the whole track-and-hold at the typical corner, and prints its held samples
-against the input levels. The second installs the Python packages, builds the
-core's layout, runs the unit tests and the own rule script on it, and runs
-`signoff run` whole on each configuration in `signoff/`.
+Two commands do all the work from a clean clone. Each installs the Python
+packages and builds the core's layout first. The first then runs the main
+job, the whole track-and-hold at the typical corner, and prints its held
+samples against the input levels. The second runs the unit tests and the own
+rule script on the layout, and runs `signoff run` whole on each configuration
+in `signoff/`.
 
 ```
 make sim
@@ -112,21 +113,25 @@ The project needs these tools on PATH: `signoff` (the project's sign-off
 command, installed on the machine), ngspice 45 with the IHP SG13G2 kit under
 `$PDK_ROOT`, GNU make, Icarus Verilog (iverilog and vvp) for the model, and
 Python 3 with numpy, pytest and the klayout module (`$PYTHON_EXE` names the
-interpreter that draws the layout, python3 by default). `.ci/run` installs
-the Debian and Python packages and checks for the rest. Only a run whose last
-line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
-failed only on items listed in `signoff/pending`, which CI prints.
+interpreter that draws the layout, python3 by default). `.ci/run` installs the
+Debian and Python packages, checks for the rest and runs both commands. Only a
+run whose last line reads SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has failed only on items listed in `signoff/pending`, which CI
+prints.
 
-Three longer runs are kept out of CI, and each records its results in doc/,
-misses included. `make sweep` reruns the switch sweep that sized the sampler
-gates and judges the input gate about each input centre, in
-`doc/switch_sweep.md`. `make crossings` runs the testbenches at the crossings
-of the specified ranges, passive corners against transistor corners among
-them, from its own configuration `crossings/crossings.toml`, and keeps their
-tables in `doc/crossings/` (`make -j4 crossings CROSSING_JOBS=2` runs four
-side by side). `make results` rewrites the tables in `doc/results/` from the
-reports of the last sign-off runs, and `make plots` redraws the datasheet's
-curves, the model's spectrum and the core's picture.
+Longer runs are kept out of CI, and each records its results in doc/, misses
+included. `make sweep` reruns the switch sweep that sized the sampler gates
+and judges the input gate about each input centre, in `doc/switch_sweep.md`.
+`make crossings` runs the testbenches at the crossings of the specified
+ranges, passive corners against transistor corners among them, from its own
+configuration `crossings/crossings.toml`, and keeps their tables in
+`doc/crossings/` (`make -j4 crossings CROSSING_JOBS=2` runs four side by
+side). `make mismatch` runs the settle testbench with 40 fixed-seed mismatch
+samples at ff, 85 C and 1.08 V and writes their figures to
+`doc/mismatch_fast_hot_low.md`, and `make yield-record` does the same at
+slow_cold into `doc/mismatch_slow_cold.md`. `make results` rewrites the tables
+in `doc/results/` from the reports of the last sign-off runs, and `make plots`
+redraws the datasheet's curves, the model's spectrum and the core's picture.
 
 ## 4 Repository
 
@@ -140,7 +145,7 @@ The folders hold the following.
 | crossings/ | configuration and tables script of the crossing runs |
 | layout/ | drawing of the core |
 | model/ | real-number model, its Icarus testbenches, parameter extraction and the model command bench |
-| tools/ | SFDR measurement, noise groups, switch sweep, opened top level and FVF loop-break generators, own rule script, results tables, datasheet plots and layout picture |
+| tools/ | SFDR measurement, noise groups, switch sweep, mismatch records, opened top level and FVF loop-break generators, own rule script, results tables, datasheet plots and layout picture |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet, design review, results per netlist source, switch sweep, crossing runs, design notes, plots |
 
