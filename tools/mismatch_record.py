@@ -364,7 +364,7 @@ def main():
         print(f"mismatch_record: {error}", file=sys.stderr)
         return 1
     print(f"{args.out}: {args.samples} samples, {summary['late']} over "
-          f"{SETTLE_LIMIT:g} ns, {len(found)} figures not met")
+          f"{SETTLE_LIMIT:g} ns, {len(found)} of {len(FIGURES)} figures not met")
     return 0
 
 
