@@ -64,60 +64,106 @@ let start = v(xdut.vbcm2)[0]
 alterparam cm2_start = $&start
 reset
 
-*-- devices of the signal path -------------------------------------
+*-- devices judged -------------------------------------------------
 * Only the top device of each stack on one gate is judged. The lower
 * ones run in triode by design and add their gain at little drop.
-* the four nmos come first
-set nmos = ( xm1 xm2 xmn2p xmn2n )
-set pmos = ( xmlpc xmlnc xmlp xmln xmtp xmtn xmp2p xmp2n )
+* Each group lists its nmos, then its pmos.
 set ota = "@n.xdut.xcore.xota."
+set cmfb = "@n.xdut.xcore.xcmfb."
+set path_nmos = ( xm1 xm2 xmn2p xmn2n )
+set path_pmos = ( xmlpc xmlnc xmlp xmln xmtp xmtn xmp2p xmp2n )
+set first_nmos = ( xmsp xmrp xmsn xmrn xmtp xmtn )
+set first_pmos = ( xmcd xmcx )
+set error_nmos = ( xmes xmer xmet )
+set error_pmos = ( xmed xmeo )
 set nvds = ".nsg13_lv_nmos[vds]"
 set nvdss = ".nsg13_lv_nmos[vdss]"
 set pvds = ".nsg13_lv_pmos[vds]"
 set pvdss = ".nsg13_lv_pmos[vdss]"
-foreach dev $nmos
+foreach dev $path_nmos
   save "$ota$dev$nvds" "$ota$dev$nvdss"
 end
-foreach dev $pmos
+foreach dev $path_pmos
   save "$ota$dev$pvds" "$ota$dev$pvdss"
+end
+foreach dev $first_nmos $error_nmos
+  save "$cmfb$dev$nvds" "$cmfb$dev$nvdss"
+end
+foreach dev $first_pmos $error_pmos
+  save "$cmfb$dev$pvds" "$cmfb$dev$pvdss"
 end
 save v(outp) v(outn)
 
 tran 0.1n 800n 0 0.05n
 
 *-- margin at the end of both long holds ---------------------------
+* Each group's least margin over saturation, over its devices and
+* the two full-scale holds
 let vout = v(outp) - v(outn)
 meas tran out_pos find vout at=595n
 meas tran out_neg find vout at=795n
-let margin_min = 10
-let count = 0
-foreach dev $nmos $pmos
-  if count lt 4
-    set vdsname = "$ota$dev$nvds"
-    set vdssname = "$ota$dev$nvdss"
-  else
-    set vdsname = "$ota$dev$pvds"
-    set vdssname = "$ota$dev$pvdss"
+let index = 0
+foreach group path first error
+  if index eq 0
+    set prefix = "$ota"
+    set nlist = ( $path_nmos )
+    set plist = ( $path_pmos )
   end
-  let count = count + 1
-  let vds = $vdsname
-  let vdss = $vdssname
-  let worst = 10
-  foreach at 595n 795n
-    meas tran vds_now find vds at=$at
-    meas tran vdss_now find vdss at=$at
-    let margin = abs(vds_now) - abs(vdss_now)
-    if margin lt worst
-      let worst = margin
+  if index eq 1
+    set prefix = "$cmfb"
+    set nlist = ( $first_nmos )
+    set plist = ( $first_pmos )
+  end
+  if index eq 2
+    set prefix = "$cmfb"
+    set nlist = ( $error_nmos )
+    set plist = ( $error_pmos )
+  end
+  let group_min = 10
+  let side = 0
+  foreach kind n p
+    if side eq 0
+      set devs = ( $nlist )
+      set vdsname = "$nvds"
+      set vdssname = "$nvdss"
+    else
+      set devs = ( $plist )
+      set vdsname = "$pvds"
+      set vdssname = "$pvdss"
     end
+    foreach dev $devs
+      let vds = $prefix$dev$vdsname
+      let vdss = $prefix$dev$vdssname
+      let worst = 10
+      foreach at 595n 795n
+        meas tran vds_now find vds at=$at
+        meas tran vdss_now find vdss at=$at
+        let margin = abs(vds_now) - abs(vdss_now)
+        if margin lt worst
+          let worst = margin
+        end
+      end
+      let worst_mv = worst * 1e3
+      echo "margin over saturation of $group $dev $&worst_mv mV"
+      if worst lt group_min
+        let group_min = worst
+      end
+    end
+    let side = side + 1
   end
-  let worst_mv = worst * 1e3
-  echo "margin over saturation of $dev $&worst_mv mV"
-  if worst lt margin_min
-    let margin_min = worst
+  if index eq 0
+    let margin_mv = group_min * 1e3
   end
+  if index eq 1
+    let first_cm_margin_mv = group_min * 1e3
+  end
+  if index eq 2
+    let error_amp_margin_mv = group_min * 1e3
+  end
+  let index = index + 1
 end
-let margin_mv = margin_min * 1e3
 echo "margin_mv = $&margin_mv"
+echo "first_cm_margin_mv = $&first_cm_margin_mv"
+echo "error_amp_margin_mv = $&error_amp_margin_mv"
 .endc
 .end
