@@ -16,11 +16,11 @@ sylhold cmloop: common-mode loop gains in hold, Tian probes at cm1 and cm2
 * diode (cm1d), cm2 into the output pmos gates (cm2g) and the output
 * of the error amplifier (port cm2). The probes sit in here too.
 .subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
-+                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2g p1 p1b
-+      vbn vbnc vbp vbpc vclamp vcmi vdd vss                   ota
++      vbn vbnc vbp vbpc vclamp vcmi pd vdd vss                ota
 xcmfb  o1p o1n cm1d outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b
-+      vbn vbp vdd vss                                         cmfb
++      vbn vbp pd vdd vss                                      cmfb
 
 *-- tian probes ----------------------------------------------------
 vprb1  cm1   cm1d  dc 0 ac 0
@@ -43,6 +43,7 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock: ten periods, then hold from 1050 ns --------------------
 * The dc value puts the operating point and the ac analysis in hold.
@@ -65,7 +66,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
+xdut    inp inn outp outn clk iref pd vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 *-- pins for the floating hold nodes -------------------------------
@@ -77,7 +78,7 @@ xnext   outp outn clk vnext vss  nextstage
 * pins from every ac frequency of interest. They start at 1 nH and
 * are raised to 1 GH after the transient, because at 1 GH their L/h
 * stands over thirty decades above the series conductance and the
-* transient stalls at vcmi or the bias node pd on a clock edge.
+* transient stalls at vcmi or the bias node pf on a clock edge.
 vpinp   pinp  0     dc 0
 vpinn   pinn  0     dc 0
 vref2   ref2  0     dc 0

@@ -12,6 +12,7 @@ sylhold coregain: DC gain of the core alone in flip-around hold
 vdd     vdd   0     {vdd}
 vss     vss   0     0
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- phases: two periods, then seven holds of 300 ns -----------------
 * p1 is track and p2 hold, with 1 ns between them. Holds run from
@@ -57,9 +58,9 @@ sflipn  botn  outn  p2    0  swideal
 sshort  outp  outn  p1    0  swideal
 
 *-- bias and core --------------------------------------------------
-xbias   iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
+xbias   iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp pd vdd vss  bias
 xdut    sump sumn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
-+       p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
++       p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss  core
 
 * cm2 starts at the replica level read below, and cmsense, which has
 * no dc path, on vocm

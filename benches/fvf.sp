@@ -16,11 +16,11 @@ sylhold fvf: local loop of FVF cell a at three operating points, and hold-start 
 * ya, even once the core is drawn. Instance names follow the core, so
 * the OTA nodes are xdut.xcore.xota.NODE as usual.
 .subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
-+                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2 p1 p1b
-+      vbn vbnc vbp vbpc vclamp vcmi vdd vss ya ysa            ota_fvfbreak
++      vbn vbnc vbp vbpc vclamp vcmi pd vdd vss ya ysa         ota_fvfbreak
 xcmfb  o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b
-+      vbn vbp vdd vss                                         cmfb
++      vbn vbp pd vdd vss                                      cmfb
 
 *-- tian probe at shunt gate a -------------------------------------
 vprb   ysa   ya    dc 0 ac 0
@@ -41,6 +41,7 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock: ten periods, two full-scale holds of 100 ns, a quiet hold
 * The dc value puts the operating points and the ac analyses in hold.
@@ -66,7 +67,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
+xdut    inp inn outp outn clk iref pd vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 *-- pins for the floating hold nodes -------------------------------
@@ -78,7 +79,7 @@ xnext   outp outn clk vnext vss  nextstage
 * pins from every ac frequency of interest. They start at 1 nH and
 * are raised to 1 GH after the transient, because at 1 GH their L/h
 * stands over thirty decades above the series conductance and the
-* transient stalls at vcmi or the bias node pd on a clock edge.
+* transient stalls at vcmi or the bias node pf on a clock edge.
 vpinp   pinp  0     dc 0
 vpinn   pinn  0     dc 0
 vref2   ref2  0     dc 0

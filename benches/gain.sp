@@ -17,6 +17,7 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock: two periods, then seven holds of 300 ns ------------------
 vclk    clks  0     pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n {vdd}
@@ -38,7 +39,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss  sylhold
+xdut    inp inn outp outn clk iref pd vdd vss  sylhold
 xnext   outp outn clk vnext vss  nextstage
 
 .include benches/nominal.ic

@@ -14,11 +14,11 @@ sylhold headroom: margin over saturation of the signal path at full scale
 * the core from the schematic ota and cmfb and reads each device by
 * its name.
 .subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
-+                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2 p1 p1b
-+      vbn vbnc vbp vbpc vclamp vcmi vdd vss                   ota
++      vbn vbnc vbp vbpc vclamp vcmi pd vdd vss                ota
 xcmfb  o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b
-+      vbn vbp vdd vss                                         cmfb
++      vbn vbp pd vdd vss                                      cmfb
 
 *-- estimated first-stage wire loads -------------------------------
 xo1p   o1p   vss  cparasitic  c=15f
@@ -34,6 +34,7 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock: four periods, then two holds of 150 ns ------------------
 vclk    clks  0     pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n {vdd}
@@ -52,7 +53,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
+xdut    inp inn outp outn clk iref pd vdd vss sump sump sumn sumn cm2 cmsense o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 .include benches/nominal.ic

@@ -13,5 +13,6 @@
 .nodeset v(xdut.p1)=0             v(xdut.p1b)={vdd}
 .nodeset v(xdut.p1e)=0            v(xdut.p1eb)={vdd}
 .nodeset v(xdut.p2)={vdd}         v(xdut.p2b)=0
+.nodeset v(xdut.xphase.sleep2)=0
 .nodeset v(outp)={0.45*vdd}       v(outn)={0.45*vdd}
 .nodeset v(o1p)={0.6*vdd}         v(o1n)={0.6*vdd}

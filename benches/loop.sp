@@ -12,9 +12,9 @@ sylhold loop: differential loop gain in hold, Tian probes at the summing nodes
 * The loop opens at the summing nodes, outside the core, so the core
 * stays whole and takes its drawn view once that is listed.
 .subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
-+                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss
++                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
 xcore  inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
-+      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
++      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss  core
 .ends core_open
 
 *-----------------------------------------------------------------
@@ -26,6 +26,7 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock: ten periods, then hold from 1050 ns --------------------
 * The dc value puts the operating point and the ac analysis in hold.
@@ -48,7 +49,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss sump sumpc sumn sumnc cm2 cmsense o1p o1n  sylhold_open
+xdut    inp inn outp outn clk iref pd vdd vss sump sumpc sumn sumnc cm2 cmsense o1p o1n  sylhold_open
 xnext   outp outn clk vnext vss  nextstage
 
 *-- tian probes, injecting with opposite signs ----------------------
@@ -66,7 +67,7 @@ iprbn   0     sumnc  dc 0 ac 0
 * pins from every ac frequency of interest. They start at 1 nH and
 * are raised to 1 GH after the transient, because at 1 GH their L/h
 * stands over thirty decades above the series conductance and the
-* transient stalls at vcmi or the bias node pd on a clock edge.
+* transient stalls at vcmi or the bias node pf on a clock edge.
 vpinp   pinp  0     dc 0
 vpinn   pinn  0     dc 0
 vref2   ref2  0     dc 0

@@ -11,6 +11,7 @@ vdd     vdd   0     pwl(0 0 1u {vdd})
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock, following the supply ------------------------------------
 vtick   tick  0     pulse(0 1 50n 0.1n 0.1n 49.9n 100n)
@@ -24,7 +25,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss  sylhold
+xdut    inp inn outp outn clk iref pd vdd vss  sylhold
 xnext   outp outn clk vnext vss  nextstage
 
 .control

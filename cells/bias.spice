@@ -3,11 +3,11 @@
 *-----------------------------------------------------------------
 * The 10 uA reference flows from the chip's generator into iref.
 
-.subckt bias iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss
+.subckt bias iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp pd vdd vss
 
 *-- reference input ------------------------------------------------
-xmref   iref   iref   vss    vss  sg13_lv_nmos  w=2u    l=1u
-xmsink  vbpc   iref   vss    vss  sg13_lv_nmos  w=2u    l=1u
+xmref   iin    iin    vss    vss  sg13_lv_nmos  w=2u    l=1u
+xmsink  vbpc   iin    vss    vss  sg13_lv_nmos  w=2u    l=1u
 
 *-- pmos cascode bias ----------------------------------------------
 * Self-biased low-voltage cascode: the rppd drop sets the drain
@@ -46,8 +46,8 @@ xmn1    nb     vbn    vss    vss  sg13_lv_nmos  w=2u    l=1u
 * diode that puts its source where the FVF nodes should sit, near
 * the middle of their window. The top-plate switches load this node,
 * so it carries its own bypass.
-xmp3    pd     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
-xmp3c   vcmi   vbpc   pd     vdd  sg13_lv_pmos  w=6u    l=0.5u
+xmp3    pf     vbp    vdd    vdd  sg13_lv_pmos  w=6u    l=1u
+xmp3c   vcmi   vbpc   pf     vdd  sg13_lv_pmos  w=6u    l=0.5u
 xmfr    vcmi   vcmi   xr     vss  sg13_lv_nmos  w=8u    l=1u
 * The diode is wide so that the FVF nodes sit near 0.33 V at slow_hot
 * and the pair's top device keeps about 0.1 V of drain margin.
@@ -70,7 +70,36 @@ xmn2    nc     vbn    vss    vss  sg13_lv_nmos  w=1u    l=1u
 * reference, so the divider is kept stiff (about 10 kohm, 30 uA) and
 * its bypass settles it in about 25 ns after start-up.
 xrtop   vdd    vocm   vss         rppd          w=0.5u  l=30u
-xrbot   vocm   vss    vss         rppd          w=0.5u  l=30u
+xrbot   vocm   obot   vss         rppd          w=0.5u  l=30u
 xcocm   vocm   vss                cap_cmim      w=40u   l=40u
+
+*-- power-down -----------------------------------------------------
+xmpdn   pdb    pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xmpdp   pdb    pd     vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u
+
+* The reference switch opens so that the chip's generator saturates.
+* Pulling iref to vss instead would leave its 10 uA flowing. Both
+* halves conduct, because at slow_cold the diode sits near 0.6 V where
+* a lone NMOS has little drive. The long channels keep the open
+* switch's leakage from the generator low.
+xmswn   iref   pdb    iin    vss  sg13_lv_nmos  w=2u    l=0.5u
+xmswp   iref   pd     iin    vdd  sg13_lv_pmos  w=4u    l=0.5u
+xmoffi  iin    pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* mirror gates to their rails
+xmoffp  vbp    pdb    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u
+xmoffc  vbpc   pdb    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u
+xmoffn  vbn    pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffnc vbnc   pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* replica levels
+xmoffr1 vref1  pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffr2 vbcm2  pdb    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u
+xmoffcm vcmi   pd     vss    vss  sg13_lv_nmos  w=1u    l=0.13u
+xmoffcl vclamp pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* vocm divider opened at the bottom, so xrtop takes vocm to vdd.
+* The switch is wide because half of its drop appears on vocm.
+xmswo   obot   pdb    vss    vss  sg13_lv_nmos  w=20u   l=0.13u ng=2
 
 .ends bias

@@ -4,7 +4,7 @@
 * vbp and vbcm2 are kept on the port list for the drawn core and are
 * not used.
 
-.subckt cmfb o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b vbn vbp vdd vss
+.subckt cmfb o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b vbn vbp pd vdd vss
 
 *-- first stage: o1p and o1n against vref1 -------------------------
 * Only the vref1 halves feed the cm1 diode, so a rising o1 common
@@ -63,5 +63,11 @@ xmed    ed     ed     ned     vdd sg13_lv_pmos  w=8.8u  l=0.45u ng=2
 xmedb   ned    ed     vdd     vdd sg13_lv_pmos  w=8.8u  l=0.13u ng=2
 xmeo    cm2    ed     neo     vdd sg13_lv_pmos  w=8.8u  l=0.45u ng=2
 xmeob   neo    ed     vdd     vdd sg13_lv_pmos  w=8.8u  l=0.13u ng=2
+
+*-- power-down -----------------------------------------------------
+* pd inverted here, and cm2 to vdd so the second-stage sources are off
+xmpdn   pdb    pd     vss     vss sg13_lv_nmos  w=0.5u  l=0.13u
+xmpdp   pdb    pd     vdd     vdd sg13_lv_pmos  w=1u    l=0.13u
+xmpdc2  cm2    pdb    vdd     vdd sg13_lv_pmos  w=2u    l=0.13u
 
 .ends cmfb

@@ -4,7 +4,7 @@
 * vbn and vbnc are not used by the present stage and are kept on the
 * port list for the drawn core.
 
-.subckt ota inp inn outp outn o1p o1n cm1 cm2 p1 p1b vbn vbnc vbp vbpc vclamp vcmi vdd vss
+.subckt ota inp inn outp outn o1p o1n cm1 cm2 p1 p1b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
 
 *-- fvf cell a: follows inp, holds the source of the inn device ----
 xmba    ya     vbp    vdd    vdd  sg13_lv_pmos  w=15u   l=1u    ng=2
@@ -94,5 +94,11 @@ xccn    rcn    outn               cap_cmim      w=43u   l=43u
 * the estimate at 85 C with bcs passives under 200 uV. A larger load
 * rings at fast_cold and settles there in 25 ns instead of 19 ns.
 xcld    outp   outn               cap_cmim      w=27u   l=27u
+
+*-- power-down -----------------------------------------------------
+* First-stage outputs low, so the second stage is off. Small, because
+* each adds its drain to a node of the signal path.
+xmpdo1p o1p    pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xmpdo1n o1n    pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
 .ends ota

@@ -47,7 +47,7 @@ xp      a  onb  b  vdd  sg13_lv_pmos  w=40u   l=0.13u ng=8
 * to outp, so the held outp - outn equals the sampled inp - inn. The
 * OTA's non-inverting input goes on sump and its inverting input on
 * sumn, which closes each capacitor's loop with negative feedback.
-.subckt sampler inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss
+.subckt sampler inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b pd vdd vss
 
 * positive input
 xgip    inp   botp  p1    p1b   vdd  vss  sampler_input_gate
@@ -63,5 +63,11 @@ xflipn  botn  outn  p2    p2b   vdd  vss  sampler_flip_gate
 
 * output reset in track
 xshort  outp  outn  p1    p1b   vdd  vss  sampler_short_gate
+
+* outputs held at vss in power-down
+* These sit here and not in the drawn core, where their tracks out
+* to the output trunks added 14 and 21 fF to outp and outn.
+xpdop   outp  pd    vss   vss   sg13_lv_nmos  w=1u  l=0.13u
+xpdon   outn  pd    vss   vss   sg13_lv_nmos  w=1u  l=0.13u
 
 .ends sampler

@@ -3,20 +3,20 @@
 *-----------------------------------------------------------------
 .include wires.spice
 
-.subckt sylhold inp inn outp outn clk iref vdd vss
+.subckt sylhold inp inn outp outn clk iref pd vdd vss
 
 *-- bias -----------------------------------------------------------
-xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp vdd vss  bias
+xbias  iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp pd vdd vss  bias
 
 *-- phases ---------------------------------------------------------
-xphase clk p1 p1b p1e p1eb p2 p2b vdd vss  phasegen
+xphase clk p1 p1b p1e p1eb p2 p2b pd vdd vss  phasegen
 
 *-- sampling network -----------------------------------------------
-xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b vdd vss  sampler
+xsamp  inp inn sump sumn outp outn vcmi p1 p1b p1e p1eb p2 p2b pd vdd vss  sampler
 
 *-- amplifier and common-mode loops --------------------------------
 xcore  sump sumn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
-+      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi vdd vss  core
++      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss  core
 
 *-- estimated wire loads -------------------------------------------
 xwire  sump sumn outp outn p1 p1b p1e p1eb p2 p2b vss  wires

@@ -67,6 +67,10 @@ BANDS = [
         cmfb.xmbbnp cmfb.xmbtnp cmfb.xmabnp cmfb.xmatnp"""),
     ("error_p",     "pmos", "ntap", """
         ~cmfb.xmed cmfb.xmedb cmfb.xmed cmfb.xmeo cmfb.xmeob ~cmfb.xmeo"""),
+    ("pdown_p",     "pmos", "ntap", """
+        cmfb.xmpdp cmfb.xmpdc2"""),
+    ("pdown_n",     "nmos", "ptap", """
+        ota.xmpdo1p cmfb.xmpdn ota.xmpdo1n"""),
     ("switch_n",    "nmos", "ptap", """
         cmfb.xmatpn cmfb.xmabpn cmfb.xmbtpn cmfb.xmbbpn ota.xmeqn
         cmfb.xmbbnn cmfb.xmbtnn cmfb.xmabnn cmfb.xmatnn"""),

@@ -14,6 +14,7 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock held low, so the phase generator keeps track -------------
 vclk    clks  0     0
@@ -35,7 +36,7 @@ vsrcp   srcp  inp   0
 vsrcn   srcn  inn   0
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss  sylhold
+xdut    inp inn outp outn clk iref pd vdd vss  sylhold
 xnext   outp outn clk vnext vss  nextstage
 
 *-- capacitor copies at the sizes of the simulated netlist ---------
