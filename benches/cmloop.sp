@@ -15,11 +15,11 @@ sylhold cmloop: common-mode loop gains in hold, Tian probes at cm1 and cm2
 * is drawn. cm1 is split into the trim gates (port cm1) and the cmfb
 * diode (cm1d), cm2 into the output pmos gates (cm2g) and the output
 * of the error amplifier (port cm2). The probes sit in here too.
-.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm vsense
 +                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2g p1 p1b
 +      vbn vbnc vbp vbpc vclamp vcmi pd vdd vss                ota
-xcmfb  o1p o1n cm1d outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b
+xcmfb  o1p o1n cm1d outp outn cm2 cmsense vref1 vbcm2 vocm vsense p1 p1b p2 p2b
 +      vbn vbp pd vdd vss                                      cmfb
 
 *-- tian probes ----------------------------------------------------

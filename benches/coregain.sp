@@ -58,15 +58,15 @@ sflipn  botn  outn  p2    0  swideal
 sshort  outp  outn  p1    0  swideal
 
 *-- bias and core --------------------------------------------------
-xbias   iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp pd vdd vss  bias
-xdut    sump sumn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
+xbias   iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vsense vclamp pd vdd vss  bias
+xdut    sump sumn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm vsense
 +       p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss  core
 
 * cm2 starts at the replica level read below, and cmsense, which has
-* no dc path, on vocm
+* no dc path, on vsense
 .param cm2_start = {vdd/2}
 .ic v(cm2)={cm2_start}
-.ic v(cmsense)={vdd/2}
+.ic v(cmsense)={0.58*vdd}
 
 .control
 * start cm2 at its replica level

@@ -15,11 +15,11 @@ sylhold fvf: local loop of FVF cell a at three operating points, and hold-start 
 * whose shunt a takes its gate from ysa instead of the follower drain
 * ya, even once the core is drawn. Instance names follow the core, so
 * the OTA nodes are xdut.xcore.xota.NODE as usual.
-.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm vsense
 +                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
 xota   inp inn outp outn o1p o1n cm1 cm2 p1 p1b
 +      vbn vbnc vbp vbpc vclamp vcmi pd vdd vss ya ysa         ota_fvfbreak
-xcmfb  o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm p1 p1b p2 p2b
+xcmfb  o1p o1n cm1 outp outn cm2 cmsense vref1 vbcm2 vocm vsense p1 p1b p2 p2b
 +      vbn vbp pd vdd vss                                      cmfb
 
 *-- tian probe at shunt gate a -------------------------------------

@@ -11,9 +11,9 @@ sylhold loop: differential loop gain in hold, Tian probes at the summing nodes
 *-----------------------------------------------------------------
 * The loop opens at the summing nodes, outside the core, so the core
 * stays whole and takes its drawn view once that is listed.
-.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
+.subckt core_open inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm vsense
 +                 p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss
-xcore  inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm
+xcore  inp inn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm vsense
 +      p1 p1b p2 p2b vbn vbnc vbp vbpc vclamp vcmi pd vdd vss  core
 .ends core_open
 

@@ -3,7 +3,7 @@
 *-----------------------------------------------------------------
 * The 10 uA reference flows from the chip's generator into iref.
 
-.subckt bias iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vclamp pd vdd vss
+.subckt bias iref vbn vbnc vbp vbpc vcmi vref1 vbcm2 vocm vsense vclamp pd vdd vss
 
 *-- reference input ------------------------------------------------
 xmref   iin    iin    vss    vss  sg13_lv_nmos  w=2u    l=1u
@@ -66,12 +66,14 @@ xmn2c   vclamp vbnc   nc     vss  sg13_lv_nmos  w=1u    l=0.5u
 xmn2    nc     vbn    vss    vss  sg13_lv_nmos  w=1u    l=1u
 
 *-- output common mode ---------------------------------------------
-* The error amplifier and the refresh capacitors take vocm as their
-* reference, so the divider is kept stiff (about 10 kohm, 30 uA) and
-* its bypass settles it in about 25 ns after start-up.
-xrtop   vdd    vocm   vss         rppd          w=0.5u  l=30u
+* The refresh capacitors take vocm and vsense as their references,
+* so the divider is kept stiff (about 10 kohm, 30 uA) and its bypass
+* settles it in about 25 ns after start-up. vsense sits at 0.58 vdd.
+xrtop   vdd    vsense vss         rppd          w=0.5u  l=25.2u
+xrmid   vsense vocm   vss         rppd          w=0.5u  l=4.8u
 xrbot   vocm   obot   vss         rppd          w=0.5u  l=30u
 xcocm   vocm   vss                cap_cmim      w=40u   l=40u
+xcsense vsense vss                cap_cmim      w=20u   l=20u
 
 *-- power-down -----------------------------------------------------
 xmpdn   pdb    pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u

@@ -81,9 +81,9 @@ xmp2nb  pn2    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.13u ng=15
 * Cc is about 2.8 pF, a sixth above the first cut, which takes the
 * first stage's share of the hold noise down and pays for the phase
 * that the larger output load below costs.
-xrzp    o1p    rcp    vss         rppd          w=2u    l=8u
+xrzp    o1p    rcp    vss         rppd          w=2u    l=9u
 xccp    rcp    outp               cap_cmim      w=43u   l=43u
-xrzn    o1n    rcn    vss         rppd          w=2u    l=8u
+xrzn    o1n    rcn    vss         rppd          w=2u    l=9u
 xccn    rcn    outn               cap_cmim      w=43u   l=43u
 
 *-- differential output load ---------------------------------------
