@@ -55,18 +55,18 @@ xiee    p1eb   p1e    vdd vss  phasegen_inv  wn=2u    wp=4u
 * track delay ahead of p1 and p1b
 xd1     p1e    d1     vdd vss  phasegen_inv  wn=1u    wp=2u    l=0.18u
 xd2     d1     d2     vdd vss  phasegen_inv  wn=4u    wp=8u    nf=2
-xi3     d2     x3     vdd vss  phasegen_inv  wn=6u    wp=12u   nf=2
+xi3     d2     x3     vdd vss  phasegen_inv  wn=8u    wp=16u   nf=2
 
 * track drivers
 xdrv1b  d2     p1b    vdd vss  phasegen_inv  wn=20u   wp=40u   nf=5
-xdrv1   x3     p1     vdd vss  phasegen_inv  wn=24u   wp=48u   nf=6
+xdrv1   x3     p1     vdd vss  phasegen_inv  wn=32u   wp=64u   nf=8
 
 * p1 to p2 gap
 xg1     p1     p1late vdd vss  phasegen_delay  rl=0.5u  wi=4u  wn=2u  wp=4u
 
 * hold chain
 xj1     hold0  y1     vdd vss  phasegen_inv  wn=3u    wp=6u
-xj2     y1     y2     vdd vss  phasegen_inv  wn=2.5u  wp=5u
+xj2     y1     y2     vdd vss  phasegen_inv  wn=5u    wp=10u
 
 * hold drivers
 xdrv2   y1     p2     vdd vss  phasegen_inv  wn=12u   wp=24u   nf=3

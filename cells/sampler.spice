@@ -11,15 +11,14 @@
 * always drawn as many fingers.
 
 * input gate, also the next stage's gate in the testbenches
-* Near 0.65 V at slow_cold neither device conducts well. The kit's
-* NMOS threshold falls with finger width (at 0.64 V a 120 um x 0.3 um
-* device reads 1090 ohm in 5 um fingers and 170 ohm in 60 um ones),
-* so the NMOS is drawn in 60 um fingers, which moves the resistance
-* peak up the range. The lengths and the PMOS share come from a sweep
-* of the tracking budget about each input centre.
+* Near 0.65 V at slow_cold neither device conducts well. NMOS fingers
+* stay at 10 um, the widest the kit's model was fitted on, because
+* the model keeps lowering the threshold of wider fingers. Width,
+* lengths and the PMOS share come from a sweep of the tracking budget
+* about each input centre.
 .subckt sampler_input_gate a b on onb vdd vss
-xn      a  on   b  vss  sg13_lv_nmos  w=240u  l=0.3u  ng=4
-xp      a  onb  b  vdd  sg13_lv_pmos  w=120u  l=0.2u  ng=24
+xn      a  on   b  vss  sg13_lv_nmos  w=480u  l=0.25u ng=48
+xp      a  onb  b  vdd  sg13_lv_pmos  w=160u  l=0.2u  ng=32
 .ends sampler_input_gate
 
 * flip gate, inside the hold loop

@@ -544,12 +544,13 @@ that covers it.
      - Widening the gate has a floor, because the 200 ohm source drives the
        capacitance spread that a wider gate adds.
      - medium
-     - The gate's NMOS is 240/0.3 um in four 60 um fingers, where the kit's
-       model lowers its threshold near the middle of the range, and its PMOS
-       is 120/0.2 um. The worst two-term budget is 98 ps against 160 ps, and
-       the phase generator's delay and gaps hold with the new load (design
-       note on the input gate over the shifted range).
-     - ``make sweep``, sfdr_cm_low, sfdr_cm_high, function, power
+     - The gate's NMOS is 480/0.25 um in 48 fingers of 10 um, within the
+       widths that the kit's model was fitted on, and its PMOS is
+       160/0.2 um. The worst two-term budget is 124 ps against 160 ps, and
+       the phase generator's drivers were resized for the new load (design
+       note on the input gate over the shifted input range).
+     - ``make sweep``, sfdr_cm_low, sfdr_cm_high, phase_delay, phase_gap,
+       function, power
    * - 27
      - Drawing every block in configurations of its own does not fit in
        CI, and the phase generator's drivers cannot sit beside the switches

@@ -202,3 +202,96 @@ def test_capacitor_size_is_read_from_its_own_line(tmp_path):
 def test_absent_device_fails():
     with pytest.raises(switch_sweep.SweepError):
         switch_sweep.device_size(os.path.join(CASES, "gate_cell.spice"), "xmnone")
+
+
+#-- finger widths ---------------------------------------------------
+@pytest.mark.parametrize("text, value", [
+    ("240u", 240e-6), ("0.3U", 0.3e-6), ("2meg", 2e6), ("10", 10.0), ("1e-6", 1e-6),
+    ("150f", 150e-15),
+])
+def test_spice_numbers(text, value):
+    assert switch_sweep.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["12x", "u", "", "nanu"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(switch_sweep.SweepError):
+        switch_sweep.spice_number(text)
+
+
+def test_finger_width_divides_by_the_finger_count():
+    assert switch_sweep.finger_width({"w": "240u", "ng": "4"}) == pytest.approx(60e-6)
+    assert switch_sweep.finger_width({"w": "40u", "ng": "8"}) == pytest.approx(5e-6)
+    assert switch_sweep.finger_width({"w": "12u"}) == pytest.approx(12e-6)
+
+
+@pytest.mark.parametrize("sizes", [{"ng": "4"}, {"w": "40u", "ng": "2.5"},
+                                   {"w": "40u", "ng": "0"}],
+                         ids=["no_width", "half_finger", "no_finger"])
+def test_bad_finger_sizes_fail(sizes):
+    with pytest.raises(switch_sweep.SweepError):
+        switch_sweep.finger_width(sizes)
+
+
+def test_subcircuit_devices_are_read_from_their_own_subcircuit():
+    path = os.path.join(CASES, "gate_subckts.spice")
+    wide = switch_sweep.subckt_devices(path, "wide_gate")
+    narrow = switch_sweep.subckt_devices(path, "narrow_gate")
+    assert wide["nmos"]["w"] == "240u" and wide["nmos"]["ng"] == "4"
+    assert narrow["nmos"]["w"] == "40u" and narrow["nmos"]["ng"] == "8"
+    assert "ng" not in narrow["pmos"]
+    assert set(switch_sweep.subckt_devices(path, "pmos_gate")) == {"pmos"}
+
+
+def test_absent_subcircuit_fails():
+    with pytest.raises(switch_sweep.SweepError):
+        switch_sweep.subckt_devices(os.path.join(CASES, "gate_subckts.spice"), "no_gate")
+
+
+def write_cells(folder, input_nmos):
+    (folder / "sampler.spice").write_text(
+        ".subckt sampler_input_gate a b on onb vdd vss\n"
+        f"xn a on  b vss sg13_lv_nmos {input_nmos}\n"
+        "xp a onb b vdd sg13_lv_pmos w=160u l=0.2u ng=32\n.ends\n"
+        ".subckt sampler_flip_gate a b on onb vdd vss\n"
+        "xn a on  b vss sg13_lv_nmos w=40u l=0.4u ng=8\n"
+        "xp a onb b vdd sg13_lv_pmos w=40u l=0.3u ng=8\n.ends\n"
+        ".subckt sampler_short_gate a b on onb vdd vss\n"
+        "xn a on  b vss sg13_lv_nmos w=20u l=0.5u ng=4\n"
+        "xp a onb b vdd sg13_lv_pmos w=20u l=0.3u ng=4\n.ends\n"
+        ".subckt sampler_top_gate a b onb vdd\n"
+        "xp a onb b vdd sg13_lv_pmos w=40u l=0.13u ng=8\n.ends\n")
+    (folder / "ota.spice").write_text(
+        "xmeqn o1p p1  o1n vss sg13_lv_nmos w=20u l=1u ng=2\n"
+        "xmeqp o1p p1b o1n vdd sg13_lv_pmos w=40u l=1u ng=4\n")
+    (folder / "cmfb.spice").write_text(
+        "xmatpn rtp p1  vocm vss sg13_lv_nmos w=2u l=0.5u\n"
+        "xmatpp rtp p1b vocm vdd sg13_lv_pmos w=4u l=0.5u\n"
+        "xmbtpn rtp p2  outp vss sg13_lv_nmos w=2u l=0.5u\n"
+        "xmbtpp rtp p2b outp vdd sg13_lv_pmos w=4u l=0.5u\n")
+
+
+def test_every_gate_gets_its_finger_width(tmp_path):
+    write_cells(tmp_path, "w=480u l=0.25u ng=48")
+    gates = {gate["gate"]: gate for gate in switch_sweep.gate_sizes(str(tmp_path))}
+    assert len(gates) == len(switch_sweep.GATES)
+    assert gates["input gate"]["nmos"]["finger"] == pytest.approx(10e-6)
+    assert gates["input gate"]["pmos"]["finger"] == pytest.approx(5e-6)
+    assert gates["input gate"]["nmos"]["l"] == pytest.approx(0.25e-6)
+    assert gates["equalizer"]["nmos"]["finger"] == pytest.approx(10e-6)
+    assert gates["CMFB refresh"]["nmos"]["finger"] == pytest.approx(2e-6)
+    assert gates["top-plate gate"]["nmos"] is None
+    assert switch_sweep.finger_misses(list(gates.values())) == []
+
+
+def test_wide_nmos_finger_is_a_miss(tmp_path):
+    write_cells(tmp_path, "w=240u l=0.3u ng=4")
+    gates = switch_sweep.gate_sizes(str(tmp_path))
+    assert switch_sweep.finger_misses(gates) == ["input gate"]
+    assert switch_sweep.finger_misses(list(reversed(gates))) == ["input gate"]
+
+
+def test_gate_without_length_fails(tmp_path):
+    write_cells(tmp_path, "w=480u ng=48")
+    with pytest.raises(switch_sweep.SweepError):
+        switch_sweep.gate_sizes(str(tmp_path))

@@ -58,6 +58,23 @@ CORE_GATES = {
 }
 SAMPLING_CAP = ("sampler.spice", "xcsp")
 
+# gates judged, from the cell that holds each
+GATES = [
+    ("input gate",     "sampler.spice", "sampler_input_gate"),
+    ("flip gate",      "sampler.spice", "sampler_flip_gate"),
+    ("output short",   "sampler.spice", "sampler_short_gate"),
+    ("top-plate gate", "sampler.spice", "sampler_top_gate"),
+    ("equalizer",      "ota.spice",     "ota_equalizer_gate"),
+    ("CMFB refresh",   "cmfb.spice",    "cmfb_refresh_gate"),
+    ("CMFB transfer",  "cmfb.spice",    "cmfb_transfer_gate"),
+]
+
+# widest NMOS finger of the kit's fitted range, m
+NMOS_FINGER_MAX = 10e-6
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9}
+
 
 class SweepError(Exception):
     pass
@@ -90,6 +107,90 @@ def capacitor_size(path, name):
     if "w" not in sizes or "l" not in sizes:
         raise SweepError(f"{name} in {path} has no w or l")
     return f"w={sizes['w']} l={sizes['l']}"
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, such as 240u."""
+    lowered = text.strip().lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k", "g"):
+        if lowered.endswith(suffix):
+            number, scale = lowered[:-len(suffix)], SCALES[suffix]
+            break
+    else:
+        number, scale = lowered, 1.0
+    try:
+        value = float(number) * scale
+    except ValueError:
+        raise SweepError(f"garbled number {text!r}")
+    if not math.isfinite(value):
+        raise SweepError(f"garbled number {text!r}")
+    return value
+
+
+def subckt_devices(path, subckt):
+    """NMOS and PMOS sizes of one subcircuit, by device type."""
+    devices = {}
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+                inside = True
+            elif keyword == ".ends" and inside:
+                break
+            elif inside and keyword.startswith("x"):
+                for kind in ("nmos", "pmos"):
+                    if f"sg13_lv_{kind}" in (word.lower() for word in words):
+                        if kind in devices:
+                            raise SweepError(f"two {kind.upper()} devices in {subckt} of {path}")
+                        devices[kind] = dict(word.split("=", 1) for word in words if "=" in word)
+    if not devices:
+        raise SweepError(f"no subcircuit {subckt} with MOS devices in {path}")
+    return devices
+
+
+def finger_width(sizes):
+    """Width of one finger, w over ng, in m."""
+    if "w" not in sizes:
+        raise SweepError(f"device sizes {sizes} have no w")
+    fingers = spice_number(sizes.get("ng", "1"))
+    if fingers < 1 or fingers != int(fingers):
+        raise SweepError(f"finger count {sizes.get('ng')!r} is not a whole number")
+    return spice_number(sizes["w"]) / fingers
+
+
+def gate_sizes(cells):
+    """Devices and finger widths of every gate judged."""
+    gates = []
+    for label, cell, subckt in GATES:
+        path = os.path.join(cells, cell)
+        if subckt in CORE_GATES:
+            _, nmos, pmos = CORE_GATES[subckt]
+            devices = {"nmos": device_words(path, nmos), "pmos": device_words(path, pmos)}
+        else:
+            devices = subckt_devices(path, subckt)
+        row = {"gate": label}
+        for kind in ("nmos", "pmos"):
+            sizes = devices.get(kind)
+            if sizes is None:
+                row[kind] = None
+                continue
+            if "l" not in sizes:
+                raise SweepError(f"{kind.upper()} of {label} has no l")
+            row[kind] = {"w": spice_number(sizes["w"]), "l": spice_number(sizes["l"]),
+                         "ng": round(spice_number(sizes.get("ng", "1"))),
+                         "finger": finger_width(sizes)}
+        gates.append(row)
+    return gates
+
+
+def finger_misses(gates, limit=NMOS_FINGER_MAX):
+    """Gates whose NMOS fingers are wider than the kit's fitted range."""
+    return [gate["gate"] for gate in gates
+            if gate["nmos"] is not None and gate["nmos"]["finger"] > limit * (1 + 1e-9)]
 
 
 def write_core_gates(path):
@@ -345,7 +446,15 @@ def verdict(value, limit):
     return "pass" if value <= limit else "FAIL"
 
 
-def write_doc(path, results):
+def device_text(device):
+    if device is None:
+        return "none", ""
+    fingers = "finger" if device["ng"] == 1 else "fingers"
+    return (f"{device['w'] * 1e6:g}/{device['l'] * 1e6:g} um, {device['ng']} {fingers}",
+            f"{device['finger'] * 1e6:g}")
+
+
+def write_doc(path, results, gates):
     lines = []
     add = lines.append
     add("# Sampler switch resistance")
@@ -358,7 +467,24 @@ def write_doc(path, results):
         "sampler. This page is written by tools/switch_sweep.py from "
         "benches/switch_sweep.sp (`make sweep`), and is not edited by hand.")
     add("")
-    add("## 1 Input gate about each input centre")
+    add("## 1 Gates judged")
+    add("")
+    add("The gates below are read from the cells when the sweep runs. An NMOS finger "
+        f"may be at most {NMOS_FINGER_MAX * 1e6:g} um wide, the widest finger that the "
+        "kit's model was fitted on, because beyond it the model's narrow-width term "
+        "goes on lowering the threshold. The table below gives each gate's devices as "
+        "width over length, and the width of one finger in um.")
+    add("")
+    add("| Gate | NMOS | NMOS finger | PMOS | PMOS finger | Result |")
+    add("|---|---|---|---|---|---|")
+    wide = finger_misses(gates)
+    for gate in gates:
+        nmos, nmos_finger = device_text(gate["nmos"])
+        pmos, pmos_finger = device_text(gate["pmos"])
+        result = "FAIL (finger)" if gate["gate"] in wide else "pass"
+        add(f"| {gate['gate']} | {nmos} | {nmos_finger} | {pmos} | {pmos_finger} | {result} |")
+    add("")
+    add("## 2 Input gate about each input centre")
     add("")
     add("The input common mode may sit 50 mV to either side of vdd/2, so the input gate "
         f"is judged about three centres, each over plus or minus {INPUT_SWING:.2f} V "
@@ -366,7 +492,7 @@ def write_doc(path, results):
         f"ohm over the span, with an even-order spread of at most {INPUT_SPREAD:.0f} ohm. "
         "The tracking delay has two even-order terms, Cs times the spread of the gate's "
         f"resistance and the {SOURCE_OHM:.0f} ohm source times the spread of the "
-        "capacitance at the input node (C on in section 4), and their sum must stay "
+        "capacitance at the input node (C on in section 5), and their sum must stay "
         f"within {INPUT_DELAY * 1e12:.0f} ps. Cs is the sampler's own capacitor at the "
         "corner.")
     add("")
@@ -390,7 +516,7 @@ def write_doc(path, results):
                 f"| {budget['cs_term'] * 1e12:.0f} | {budget['source_term'] * 1e12:.0f} "
                 f"| {budget['total'] * 1e12:.0f} | {budget['rc_spread'] * 1e12:.0f} | {result} |")
     add("")
-    add("## 2 Other transmission gates")
+    add("## 3 Other transmission gates")
     add("")
     add("The table below gives the resistance in ohm at the ends of the swing about "
         "mid-rail, at mid-rail and at its largest, with the budget where one applies. The "
@@ -409,7 +535,7 @@ def write_doc(path, results):
                 f"| {row['r_max']:.0f} | {row['spread']:.0f} | {budget} "
                 f"| {verdict(row['r_max'], row['budget'])} |")
     add("")
-    add("## 3 Top-plate gate")
+    add("## 4 Top-plate gate")
     add("")
     add(f"The PMOS top-plate gate is swept near vcmi. The budget is {TOP_BUDGET:.0f} ohm "
         "at 0.80 V, as the table below shows.")
@@ -422,7 +548,7 @@ def write_doc(path, results):
         at_08 = dict(res["top"])[0.80]
         add(f"| {corner} | {values} | {verdict(at_08, TOP_BUDGET)} |")
     add("")
-    add("## 4 Input gate against level")
+    add("## 5 Input gate against level")
     add("")
     add("The sampling capacitor Cs reads as below at each corner.")
     add("")
@@ -461,8 +587,8 @@ def write_doc(path, results):
 # Main
 #-----------------------------------------------------------------
 
-def misses(results):
-    missed = []
+def misses(results, gates):
+    missed = [f"NMOS fingers of the {gate}" for gate in finger_misses(gates)]
     for corner, res in results.items():
         for budget in res["input"]:
             if input_misses(budget):
@@ -488,6 +614,7 @@ def main():
 
     results = {}
     try:
+        gates = gate_sizes(os.path.join(ROOT, "cells"))
         for corner in args.corners:
             results[corner] = run_corner(corner, args.work, pdk_root)
     except SweepError as error:
@@ -496,8 +623,13 @@ def main():
 
     out = args.out if os.path.isabs(args.out) else os.path.join(os.getcwd(), args.out)
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    write_doc(out, results)
+    write_doc(out, results, gates)
     print(f"switch_sweep: wrote {out}")
+
+    for gate in gates:
+        fingers = ", ".join(f"{kind.upper()} {gate[kind]['finger'] * 1e6:g} um"
+                            for kind in ("nmos", "pmos") if gate[kind] is not None)
+        print(f"switch_sweep: {gate['gate']} fingers {fingers}")
 
     for corner, res in results.items():
         for budget in res["input"]:
@@ -506,7 +638,7 @@ def main():
                   f"= {budget['total'] * 1e12:.0f} ps, R max {budget['r_max']:.0f} ohm")
 
     # The page is written first, so a miss is still recorded.
-    missed = misses(results)
+    missed = misses(results, gates)
     if missed:
         print("switch_sweep: budget missed: " + "; ".join(missed))
         return 1

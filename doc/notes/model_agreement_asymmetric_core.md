@@ -25,3 +25,16 @@ Each is a run of the model's step testbench in Icarus on the parameter files of 
 | a4 | 3 times | 32.68 ns | 22.37 ns |
 
 A faster loop in the model rings before it matches the faster step, so no single loop speed follows both signs. The row stands in signoff/pending until the core's differential nets are drawn as mirror images, which the balanced drawing of the plan's revision requires.
+
+## With the input gate in 10 um fingers
+
+With the input gate redrawn in 10 um NMOS fingers and the larger next-stage gate that follows it (design note on the input gate over the shifted input range), the same bench reads the settling times below (`signoff sim signoff/sylhold.toml model --corner C --samples 0 -j 2`, extracted core).
+
+| Corner | Transistors, rising and falling | Model, rising and falling | Apart |
+|---|---|---|---|
+| tt | 24.19 ns, 24.78 ns | 19.18 ns, 19.51 ns | 5.27 ns |
+| slow_cold | 27.63 ns, 25.45 ns | 30.98 ns, 31.72 ns | 6.27 ns |
+| slow_hot | 28.86 ns, 27.81 ns | 30.37 ns, 31.07 ns | 3.25 ns |
+| fast_cold | 19.86 ns, 19.98 ns | 12.71 ns, 12.25 ns | 7.73 ns |
+
+The two signs now settle within 2.2 ns of each other, so the miss no longer comes from the difference between them. The model is faster than the transistors at tt and fast_cold and slower at slow_cold. At fast_cold the transistors overshoot by 34 mV after slewing into the larger load and leave the 1 mV band only after 20 ns, which the model's loop modes, fitted to the small-signal loop gain, do not reproduce. The cause was not traced further, and the row stays in signoff/pending with these figures.

@@ -9,3 +9,5 @@ The second fault tied the PMOS gates to vdd. The extraction finished and the mod
 The fault is now a width slip: the input gate's PMOS is drawn 12 um wide in place of 120 um. Hand runs of `python3 model/bench.py sfdr` on the patched netlist read 63.50, 50.45, 54.45 and 74.87 dB at tt, slow_cold, slow_hot and fast_cold, with the gate at up to 363, 954, 728 and 127 ohm, against 77.49, 68.69, 72.87 and 79.36 dB on the clean design (both with a 20 ps model step). The whole sign-off run in CI reads the same 50.45 dB at slow_cold and misses at the same three corners.
 
 The fault's row, sfdr, now reads the model command bench, which runs the tracking ramps over +/-0.45 V. The extraction still finishes on the patched netlist, and `signoff sim signoff/sylhold.toml model --corner slow_cold --samples 0` on a patched copy reads 50.45 dB at the input centre, 49.38 and 54.65 dB with the centre 50 mV low and high, and the gate at up to 953.8 ohm (extracted core). The settling comparison on the same run stays within 1.99 ns, so the fault is caught on the SFDR rows alone.
+
+With the input gate in 10 um NMOS fingers (design note on the input gate over the shifted input range) the patch draws the PMOS 16 um wide in place of 160 um, the same slip to a tenth of the width. `signoff sim signoff/sylhold.toml model --corner slow_cold --samples 0 -j 2` on a patched copy reads 52.69 dB at the input centre, 53.01 and 55.99 dB with the centre 50 mV low and high, and the gate at up to 539.8 ohm (extracted core), against 77.83, 75.69 and 69.39 dB and 76.8 ohm on the clean design. The fault was not run through the sign-off's fault check or at the other corners.

@@ -1,83 +1,113 @@
 # Input gate over the shifted input range
 
-The input common mode may sit 50 mV to either side of vdd/2, so each input spans 0.19 to 0.89 V at 1.08 V. The switch sweep judged the input gate only about mid-rail, where it passed. Judged about each of the three input centres (`make sweep`, schematic devices), the gate of NMOS 120/0.4 um and PMOS 120/0.3 um, both in 5 um fingers, reads 158 + 35 = 193 ps of even-order tracking delay at slow_cold with the centre 50 mV high, against 160 ps, and a resistance of up to 174 ohm at slow_cold and 121 ohm at slow_hot, against 120 ohm. The model's tone testbench with the input centre moved reads 70.13, 68.69 and 61.95 dB at slow_cold for the centre 50 mV low, at vdd/2 and 50 mV high.
+The input gate is a transmission gate of NMOS 480/0.25 um in 48 fingers of 10 um and PMOS 160/0.2 um in 32 fingers of 5 um, and the next stage in the testbenches uses the same gate. Its NMOS fingers stay within the widths that the kit's model was fitted on. About every input centre it holds the even-order tracking delay to 124 ps at worst against 160 ps, and the model's SFDR reads at least 69.39 dB with the input centre 50 mV to either side at the four corners, against 66 dB.
 
-## Cause
+## 1 Budget
 
-At slow_cold both devices are near threshold from about 0.55 to 0.75 V, and the old gate's resistance peaks at 0.64 V, 0.10 V above mid-rail. About the high centre (0.59 V) the peak sits inside the span next to the centre, so the even-order spread reaches 90 ohm. Widening the gate scales the resistance down but raises the capacitance spread that the 200 ohm source must drive, so the sum of the two terms has a floor near the old gate's figure.
+The input common mode may sit 50 mV to either side of vdd/2, so each input spans 0.19 to 0.89 V at 1.08 V. About each of the three input centres the gate must stay within 120 ohm over plus or minus 0.30 V with an even-order spread of at most 60 ohm. The tracking delay has two even-order terms, Cs times the spread of the gate's resistance and the 200 ohm source times the spread of the capacitance at the input node, and their sum must stay within 160 ps at the four corners and at ff, 85 C and 1.08 V. `make sweep` judges all three on schematic devices and writes `doc/switch_sweep.md`. The model's rows sfdr, sfdr_cm_low and sfdr_cm_high ask at least 66 dB at every corner, and sfdr_stretch asks 72 dB at the centre.
 
-Two threshold levers move the peak. The halo implants lower the NMOS threshold at longer channels, and the kit's NMOS model also lowers the threshold as the finger widens (the note "Wide single-finger PMOS loses its drive" gives the figures). A grid of gates run through the sweep's deck at the four corners (NMOS 100 to 360 um wide and 0.25 to 0.5 um long, PMOS 60 to 300 um wide and 0.13 to 0.8 um long, NMOS fingers 5 to 60 um wide, several hundred gates, schematic, with Cs taken as 1.6 pF) showed the following:
-- A longer NMOS helps little at these widths, because its added channel charge raises the capacitance term as fast as the halo lowers the resistance term.
-- A PMOS of 0.2 um beats the 0.3 um of the old gate. A PMOS wider than about 120 um lowers the two-term sum a little but raises the RC spread of the next section about the high centre.
-- Wide NMOS fingers move the peak up the range and lower it, and gain more than any length.
+At slow_cold both devices are near threshold from about 0.55 to 0.75 V, so the resistance peaks above mid-rail. Widening the gate lowers the resistance term but raises the capacitance spread that the source drives, so the sum of the two terms has a floor. The real-number model tracks with a time constant of (200 ohm + R)(Cs + C), and the sweep prints the even-order spread of that product as its RC column. The HD3 that the spread predicts, w times the spread over 4 at 1.904 MHz, has fallen within about 1 dB of the model's SFDR wherever HD3 sets it, so 66 dB needs an RC spread of at most about 167 ps and 72 dB about 84 ps.
 
-## Model form of the delay
+## 2 Widths the kit's model was fitted on
 
-The real-number model tracks with a time constant of (200 ohm + R)(Cs + Cj), in which R also drives the gate's own channel and junction capacitance, about 1.1 pF at slow_cold. The sweep prints the even-order spread of that product beside the two-term budget. The HD3 that it predicts, w times the spread over 4 at 1.904 MHz, falls within about 1 dB of the model's SFDR wherever HD3 sets it, as the table below shows.
+The model files under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models` were read for what they say about widths, as listed below.
 
-| Gate | Corner, centre | RC spread (ps) | Predicted (dB) | Model (dB) |
-|---|---|---|---|---|
-| old | slow_cold, +50 mV | 274 | 61.7 | 61.95 |
-| old | slow_cold, vdd/2 | 130 | 68.2 | 68.69 |
-| old | slow_cold, -50 mV | 117 | 69.1 | 70.13 |
-| g2 | slow_cold, +50 mV | 93 | 71.1 | 70.54 |
-| g3 | slow_cold, +50 mV | 76 | 72.9 | 72.61 |
+- `sg13g2_moslv_parm.lib` holds one PSP 103.6 card for each sg13_lv device type (NMOS and PMOS, each with an RF twin) and no binned cards. Each card's header names the measured wafer (lot EDJ809, wafer 06, one chip, measured at 27 C) and gives "Valid range for model: L = (0.13 - 10)um, W = (0.15 - 10)um". `cornerMOSlv.lib` repeats the same range.
+- `sg13g2_moslv_mod.lib` wraps each card in a subcircuit that passes w and ng to the model as W and NF and computes the junction areas and perimeters from w/ng. The cards set swgeo = 1, so PSP scales its geometry per finger, and the valid width is read as the width of one finger.
+- The NMOS card sets the narrow-width doping terms nsubw = 7.5708 and wseg = 5.3426 um, while the PMOS card sets them near zero (nsubw = -0.013639, wseg = 0.01 um). Only the NMOS threshold therefore follows the finger width, and nothing in the card bounds that dependence beyond the fitted range.
 
-The two-term budget reads the old gate at 193 ps, or 64.8 dB by the same rule, so it is about 3 dB optimistic there. The attempts below are therefore judged on both the two-term budget and the model.
+With these terms the model keeps lowering the NMOS threshold far past 10 um. At ss, -40 C and 0.3 um with the source at 0.64 V it gives 0.461 V in 5 um fingers, 0.441 V in 10 um, 0.386 V in 60 um and 0.345 V at 2.4 mm (figures of the review of the circuit with the output common-mode loop). No measurement on this machine shows how silicon behaves past 10 um. Nothing else in the kit that could be read here gives width data, and its process specification is a PDF that no tool on this machine turns into text, so it was not read. The previous gate drew its NMOS in 60 um fingers and met the budget through the 55 mV that the model gives between 10 and 60 um, which is a margin of the model alone. Every NMOS finger of the gate is now held to 10 um for that reason, and the switch sweep prints the finger width of every gate it judges and fails any NMOS finger wider than 10 um.
 
-## Attempts
+## 3 Sizing within 10 um fingers
 
-Each attempt is a switch sweep (`python3 tools/switch_sweep.py` on a copy of the cells, schematic devices) and a sign-off simulation of the sfdr command bench at slow_cold (`signoff sim signoff/sylhold.toml sfdr --corner slow_cold --samples 0`, extracted core with the other blocks on the schematic). The parameter file of that run then drives a copy of model/tone_tb.sv whose input centre is moved 50 mV each way, in the run folder and not in the project. The sum is the worst two-term figure over the centres and the four corners with fast_hot_low, and R max the worst resistance over the span.
+A grid of gates in 10 um NMOS fingers and 5 um PMOS fingers was run through the sweep's deck (NMOS 160 to 800 um wide and 0.13 to 1.0 um long, PMOS 80 to 320 um wide and 0.13 to 0.5 um long, about 1500 gates at slow_cold and 415 of them at all five sweep corners, schematic). The table below moves one lever at a time from the kept gate. The sum is the worst two-term figure over the three centres and the five corners, and RC is the spread at slow_cold with the centre 50 mV high, where it is largest for the kept gate.
 
-| Name | NMOS | PMOS | Worst sum (ps) | R max (ohm) | Model at slow_cold, -50 mV, vdd/2, +50 mV (dB) |
+| NMOS (um) | PMOS (um) | Worst sum (ps) | Where | R max (ohm) | RC (ps) |
 |---|---|---|---|---|---|
-| old | 120/0.4 um, 24 x 5 um | 120/0.3 um, 24 x 5 um | 193, slow_cold +50 mV | 174 | 70.13, 68.69, 61.95 |
-| g1 | 240/0.3 um, 24 x 10 um | 160/0.2 um, 32 x 5 um | 109, slow_cold +50 mV | 105 | 73.91, 72.87, 66.54 |
-| g2 | 240/0.3 um, 8 x 30 um | 120/0.2 um, 24 x 5 um | 105, slow_cold -50 mV | 107 | 72.94, 76.74, 70.54 |
-| g3 | 240/0.3 um, 4 x 60 um | 120/0.2 um, 24 x 5 um | 98, slow_cold -50 mV | 95 | 73.34, 77.75, 72.61 |
+| 240/0.25 | 160/0.2 | 124 | slow_cold, +50 mV | 121 | 177 |
+| 320/0.25 | 160/0.2 | 100 | slow_cold, +50 mV | 111 | 146 |
+| 400/0.25 | 160/0.2 | 112 | slow_cold, -50 mV | 106 | 125 |
+| 480/0.25 | 160/0.2 | 124 | slow_cold, -50 mV | 103 | 110 |
+| 560/0.25 | 160/0.2 | 139 | fast_cold, +50 mV | 101 | 99 |
+| 640/0.25 | 160/0.2 | 155 | fast_cold, +50 mV | 98 | 90 |
+| 800/0.25 | 160/0.2 | 185 | fast_cold, +50 mV | 93 | 76 |
+| 480/0.2 | 160/0.2 | 115 | slow_cold, -50 mV | 126 | 155 |
+| 480/0.3 | 160/0.2 | 149 | fast_cold, +50 mV | 92 | 112 |
+| 480/0.4 | 160/0.2 | 194 | fast_cold, +50 mV | 82 | 152 |
+| 480/0.25 | 120/0.2 | 154 | slow_cold, -50 mV | 131 | 95 |
+| 480/0.25 | 200/0.2 | 127 | fast_cold, +50 mV | 86 | 119 |
+| 480/0.25 | 160/0.13 | 139 | slow_cold, -50 mV | 106 | 116 |
+| 480/0.25 | 160/0.3 | 150 | fast_cold, +50 mV | 117 | 111 |
 
-g1 met the budget but left the model 0.5 dB over the sfdr row at slow_cold with the centre high, because its resistance peak still sat at 0.64 V. g2 moved the peak to 0.69 V and met the 66 dB row with 4.5 dB to spare at every centre, but not the 72 dB stretch at slow_cold with the centre high. g3 is kept. Its model figures at the other corners are in the table below.
+A wider NMOS lowers the RC spread at slow_cold with the centre high, but the source term at fast_cold, where the channel charge is largest, grows with it and takes the sum over 160 ps near 700 um. The halo implants make 0.25 um the best NMOS length. At 0.2 um the resistance peak rises over 120 ohm, and at 0.3 um and longer the added channel charge raises the source term faster than the lower threshold cuts the resistance term. A narrower PMOS lowers the RC spread about the high centre but raises the resistance about the low centre over its budget, and a wider one does the opposite. 72 dB with the centre 50 mV high at slow_cold needs an RC spread near 84 ps. Of the 415 gates run at all five corners, none that meets the budget comes below 89 ps there (about 71.5 dB by the rule of section 1), and the few near it use the budget up at fast_cold. The kept gate reads 110 ps, which predicts 69.7 dB.
 
-| Corner | -50 mV (dB) | vdd/2 (dB) | +50 mV (dB) |
-|---|---|---|---|
-| tt | 80.01 | 80.01 | 79.40 |
-| slow_cold | 73.34 | 77.75 | 72.61 |
-| slow_hot | 76.79 | 77.57 | 75.22 |
-| fast_cold | 79.92 | 79.92 | 79.92 |
+## 4 Attempts
 
-Note that the gain of g2 and g3 rests on the kit's width scaling of the NMOS threshold near 0.65 V, which continues to 60 um fingers. The kit's models leave gate resistance out unless rfmode is set. With the 3 ohm per square that the NMOS RF model gives, a 60 um finger contacted at both ends adds about 50 ohm in series with 0.25 pF of gate, which only delays the gate's own turn-off behind the top-plate switch.
+Each attempt is a switch sweep (`python3 tools/switch_sweep.py` on a copy of the cells, schematic devices) and the model command bench at each corner (`signoff sim signoff/sylhold.toml model --corner C --samples 0 -j 2 --out build/runs/model_C`, extracted core after `make layout`, the other blocks on the schematic). The first two rows are the earlier gates, for comparison. g3 is read from the last clean-clone sign-off run, and g1 from the sfdr command bench of an earlier circuit, before the output common-mode loop was closed.
 
-## Phase generator, wires and power
+| Name | NMOS | PMOS | Phase drivers | Worst sum (ps) | R max (ohm) | Model at slow_cold, -50 mV, vdd/2, +50 mV (dB) |
+|---|---|---|---|---|---|---|
+| g3 | 240/0.3 um, 4 x 60 um | 120/0.2 um, 24 x 5 um | as before | 98 | 95 | 74.28, 77.75, 73.27 |
+| g1 | 240/0.3 um, 24 x 10 um | 160/0.2 um, 32 x 5 um | as before | 109 | 105 | 73.91, 72.87, 66.54 |
+| a1 | 480/0.25 um, 48 x 10 um | 160/0.2 um, 32 x 5 um | as before | 124 | 103 | 75.69, 77.80, 69.39 |
+| a2 | as a1 | as a1 | d3 of section 5 | 124 | 103 | 75.69, 77.83, 69.39 |
 
-The input gates' NMOS gate area on p1 grows from 96 to 144 um^2 and their PMOS gate area on p1b falls from 72 to 48 um^2. The phase generator's delay and non-overlap gaps were read from a deck of the whole track-and-hold with the extracted core and the next stage at the corner, clocked with 0.1 ns edges, each edge at half the supply (kept in the run folder). The delay runs from the clock's rise to the later of p2 rising and p2b falling. The hold gap runs from the later of p1 falling and p1b rising to the earlier of p2 rising and p2b falling, the track gap from the later of p2 falling and p2b rising to the earliest of p1eb falling, p1 rising and p1b falling, and the early gap from p1eb rising to the earlier of p1 falling and p1b rising.
+a1 met every SFDR row at the four corners with NMOS fingers of 10 um. Its phase generator delay was 1.506 ns at slow_cold, so the drivers were resized and the gate was run again as a2, which is kept. The model figures of a1 and a2 at every corner are given below.
 
-| Gate | Delay at slow_cold (ns) | Early gap at fast_cold (ns) | Hold gap at fast_cold (ns) | Track gap at fast_cold (ns) |
+| Corner | a1: -50 mV, vdd/2, +50 mV (dB) | a2: -50 mV, vdd/2, +50 mV (dB) |
+|---|---|---|
+| tt | 79.74, 74.35, 71.75 | 79.74, 74.35, 71.75 |
+| slow_cold | 75.69, 77.80, 69.39 | 75.69, 77.83, 69.39 |
+| slow_hot | 84.53, 78.36, 73.90 | 84.58, 78.38, 73.90 |
+| fast_cold | 78.38, 75.79, 73.00 | 78.37, 75.79, 73.00 |
+
+The sfdr row keeps its 72 dB stretch at every corner. With the centre 50 mV high the model reads 69.39 dB at slow_cold and 71.75 dB at tt, below 72 dB. No row asks 72 dB there, and section 3 shows why no transmission gate within the budget reaches it. The model's largest input-gate resistance over its +/-0.25 V tracking ramps is 76.8 ohm at slow_cold (28.2 ohm at tt).
+
+## 5 Phase generator, wires and power
+
+The input gates' NMOS gate area on p1 grows from 144 to 240 um^2 and their PMOS gate area on p1b from 48 to 64 um^2. The phase testbench `benches/phases.sp` runs the whole track-and-hold with the extracted core and the next stage, clocked through 50 ohm with 0.1 ns edges and driven by a full-scale input through 200 ohm that changes sign at each start of track. It reads four holds and three tracks after one period of warm-up, each edge at half the supply. The delay runs from the clock's rise to the later of p2 rising and p2b falling. The hold gap runs from the later of p1 falling and p1b rising to the earlier of p2 rising and p2b falling, the track gap from the later of p2 falling and p2b rising to the earliest of p1eb falling, p1 rising and p1b falling, and the early gap from p1eb rising to the earlier of p1 falling and p1b rising. The rows phase_delay (at most 1.5 ns) and phase_gap (at least 0.2 ns, the least of the three gaps) hold at every corner.
+
+The p1 driver and the inverter ahead of it set most of the added delay, because the p1 line now carries the larger NMOS gates. The p2b driver also fell 100 ps after p2 at slow_cold, behind one more inverter. The attempts are given below, each from `signoff sim signoff/sylhold.toml phases --corner C --samples 0` (extracted core).
+
+| Name | Gate | Driver sizes (NMOS/PMOS, um) | Delay at slow_cold (ns) | Delay at slow_hot (ns) | Early, hold, track gap at fast_cold (ns) |
+|---|---|---|---|---|---|
+| d0 | g3 | xi3 6/12, xdrv1 24/48, xj2 2.5/5 | 1.444 | 1.475 | 0.246, 0.216, 0.255 |
+| d1 | a1 | as d0 | 1.506 | not run | 0.253, 0.224, 0.256 |
+| d2 | a1 | xi3 8/16, xdrv1 32/64 in 8 fingers | 1.458 | 1.487 | 0.259, 0.219, 0.256 |
+| d3 | a1 | as d2, xj2 5/10 | 1.432 | 1.459 | 0.259, 0.227, 0.255 |
+
+d3 is kept. The larger xj2 brings p2b down 60 ps after p2 at slow_hot instead of 110 ps, and its load on y1 delays p2 slightly, which widens the hold gap at fast_cold. The delay is longest at slow_hot, where 41 ps remain. At tt the delay reads 0.931 ns and the least gap 0.341 ns.
+
+The estimated line loads in `cells/wires.spice` stay as they are. With 10 um fingers the input gate's NMOS needs no strap to far gate contacts. Power at tt reads 1.172 mW with the kept gate and drivers (`signoff sim signoff/sylhold.toml power --corner tt --samples 0 -j 1`, extracted core), against 1.161 mW in the last clean-clone sign-off run with g3.
+
+## 6 Rows with the new gate
+
+The next stage's gate loads each output in hold with its capacitance when on, which grows from 1.12, 1.28 and 1.37 pF with g3 to 1.65, 1.96 and 2.12 pF at slow_cold, tt and fast_cold (`make sweep`, at mid-rail). The rows that this can move were run at one corner each, as the table below shows (extracted core, other blocks on the schematic).
+
+| Row | Limit | Corner | Kept gate | Command |
 |---|---|---|---|---|
-| old | 1.387 | 0.251 | 0.204 | 0.255 |
-| g1 | 1.421 | 0.251 | 0.208 | 0.255 |
-| g2 | 1.425 | 0.245 | 0.208 | 0.255 |
-| g3 | 1.429 | 0.245 | 0.209 | 0.255 |
+| function | at most 3 mV | slow_cold | 0.752 mV | `signoff sim signoff/sylhold.toml function --corner slow_cold --samples 0 -j 1` |
+| settling | at most 40 ns | slow_cold | 27.63 ns | `signoff sim signoff/sylhold.toml settle --corner slow_cold --samples 0 -j 1` |
+| output_cm_settling | at most 10 mV | slow_cold | 6.97 mV | same run |
+| ocm_level | at most 15 mV | slow_cold | 7.27 mV | same run |
+| phase_margin | at least 60 deg | fast_cold | 65.74 deg | `signoff sim signoff/sylhold.toml loop --corner fast_cold --samples 0`, a1 with the earlier drivers |
+| power | at most 2.8 mW | tt | 1.172 mW | section 5 |
 
-The delay stays within 1.5 ns and every gap above 0.2 ns, so the drivers are unchanged. Note that the delay is longer at slow_hot, 1.464 ns with g3 against 1.418 ns with the old gate, which leaves 36 ps there. A p1 driver of 32/64 um in place of 24/48 um was tried with g1 and gained only 8 ps of delay (1.413 ns), because the stage ahead of it sets most of the delay. The estimated line loads stay as they are. The only new wire is a strap to the far gate contacts of the 60 um NMOS fingers, about 120 um on p1 for both input gates, and the 150 fF estimate already allows for far more line than the floorplan's half perimeter of 270 um. Power at tt rises from 1.065 to 1.070 mW (`signoff sim signoff/sylhold.toml power --corner tt --samples 0`, the old gate and g3, extracted core with the other blocks on the schematic).
+The phase margin at fast_cold falls from the 68.60 deg of the last sign-off run with g3, with the added load on the outputs.
 
-## Rows at the four corners
+The model bench also sets its step beside the transistors' settle testbench. Its transistor settling reads 24.78, 27.63, 28.86 and 19.98 ns at tt, slow_cold, slow_hot and fast_cold, within the 40 ns of the settling row. The settling agreement reads 5.27, 6.27, 3.25 and 7.73 ns there, against 7.34, 5.04, 3.65 and 0.98 ns with g3. The two signs of the step now settle within 2.2 ns of each other at every corner, and the model is 5 to 7 ns faster than the transistors at tt and fast_cold and 3 to 6 ns slower at slow_cold. With the new gate at fast_cold the transistors overshoot by 34 mV after slewing and settle in 20.0 ns on both signs, which the model's fitted loop modes do not carry. This was not traced further. The row model_agreement was already open, and its entry in the open items carries the new figures. Rows not named here (noise, startup, gain, headroom, the loop rows at the other corners and the crossing rows at 85 C and 1.08 V) were not rerun with the new gate.
 
-The table below gives the rows of the whole circuit with g3, each from `signoff sim signoff/sylhold.toml BENCH --corner CORNER --samples 0` (extracted core, other blocks on the schematic).
+## 7 Datasheet figures
 
-| Corner | function (mV) | settling (ns) | startup (us) | output_cm_settling (mV) |
-|---|---|---|---|---|
-| tt | 0.8233 | 21.90 | 1.35 | 16.28 |
-| slow_cold | 0.7011 | 25.11 | 1.25 | 9.48 |
-| slow_hot | 0.7652 | 27.07 | 1.35 | 9.77 |
-| fast_cold | 0.8150 | 17.74 | 1.35 | 14.24 |
+The figures below are for the datasheet's sizes, results and testbench tables.
 
-The next stage's gate in the testbenches is the input gate's design, so each output carries 0.2 to 0.3 pF more in hold (C on at mid-rail in the sweep). The table below sets the rows that this can move beside the same runs with the old gate.
-
-| Row | Corner | Old gate | g3 |
-|---|---|---|---|
-| settling (ns) | tt | 21.33 | 21.90 |
-| output_cm_settling (mV) | tt | 15.38 | 16.28 |
-| phase_margin (deg) | fast_cold | 66.11 | 64.85 |
-| noise (uV) | slow_hot | 194.68 | 190.75 |
-
-The output common-mode row was already open for its own cause and moves 0.9 mV further. At ff, 85 C and 1.08 V with the input common mode 50 mV low, the long-hold finals span 1.0 V within 3.11 mV, not 3 mV, so settling still reads the whole hold there (settle at fast_cold, against 3.15 mV in the last sign-off run).
+| Item | Figure |
+|---|---|
+| Input gates | NMOS 480/0.25 um in 48 fingers of 10 um, PMOS 160/0.2 um in 32 fingers of 5 um, because the even-order tracking delay about each input centre stays within its 160 ps budget (124 ps at worst) with NMOS fingers held to the kit model's fitted width |
+| phase_delay | at most 1.5 ns, 1.459 ns at slow_hot |
+| phase_gap | at least 0.2 ns, 0.227 ns at fast_cold |
+| sfdr | at least 66 dB, 74.35 dB at tt (72 dB stretch met) |
+| sfdr_cm_low | at least 66 dB, 75.69 dB at slow_cold |
+| sfdr_cm_high | at least 66 dB, 69.39 dB at slow_cold |
+| power | at most 2.8 mW, 1.172 mW at tt |
+| phases testbench | delay_ns and gap_ns, whole circuit with the switch load, clock edges at half the supply over four holds and three tracks |
