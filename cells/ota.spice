@@ -80,7 +80,9 @@ xmp2nb  pn2    cm2    vdd    vdd  sg13_lv_pmos  w=120u  l=0.13u ng=15
 *-- miller compensation --------------------------------------------
 * Cc is about 2.8 pF, a sixth above the first cut, which takes the
 * first stage's share of the hold noise down and pays for the phase
-* that the larger output load below costs.
+* that the larger output load below costs. Rz at 9 um damps the ring
+* that follows slewing at ff, 85 C and 1.08 V. At 10 um the loop is so
+* damped at slow_hot that it creeps into the band after 40 ns.
 xrzp    o1p    rcp    vss         rppd          w=2u    l=9u
 xccp    rcp    outp               cap_cmim      w=43u   l=43u
 xrzn    o1n    rcn    vss         rppd          w=2u    l=9u
