@@ -66,7 +66,7 @@ xdut    sump sumn outp outn o1p o1n cm1 cm2 cmsense vref1 vbcm2 vocm vsense
 * no dc path, on vsense
 .param cm2_start = {vdd/2}
 .ic v(cm2)={cm2_start}
-.ic v(cmsense)={0.58*vdd}
+.ic v(cmsense)={0.6*vdd}
 
 .control
 * start cm2 at its replica level

@@ -9,7 +9,7 @@
 .nodeset v(xdut.vbn)=0.49         v(xdut.vbnc)=0.7
 .nodeset v(xdut.vcmi)={vdd-0.3}   v(xdut.vref1)={vdd-0.46}
 .nodeset v(xdut.vbcm2)={vdd-0.62} v(xdut.vocm)={vdd/2}
-.nodeset v(xdut.cm2)={vdd-0.62}   v(xdut.cmsense)={0.58*vdd}
+.nodeset v(xdut.cm2)={vdd-0.62}   v(xdut.cmsense)={0.6*vdd}
 .nodeset v(xdut.p1)=0             v(xdut.p1b)={vdd}
 .nodeset v(xdut.p1e)=0            v(xdut.p1eb)={vdd}
 .nodeset v(xdut.p2)={vdd}         v(xdut.p2b)=0

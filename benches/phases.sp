@@ -11,6 +11,7 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 vnext   vnext 0     {vdd}
 ibias   vdd   iref  10u
+vpd     pd    0     0
 
 *-- clock, 0.1 ns edges through the driver's 50 ohm ----------------
 vclk    clks  0     pulse(0 {vdd} 50n 0.1n 0.1n 49.9n 100n)
@@ -26,7 +27,7 @@ rinp    srcp  inp   200
 rinn    srcn  inn   200
 
 *-- device under test and next stage -------------------------------
-xdut    inp inn outp outn clk iref vdd vss  sylhold
+xdut    inp inn outp outn clk iref pd vdd vss  sylhold
 xnext   outp outn clk vnext vss  nextstage
 
 .include benches/nominal.ic

@@ -68,9 +68,9 @@ xmn2    nc     vbn    vss    vss  sg13_lv_nmos  w=1u    l=1u
 *-- output common mode ---------------------------------------------
 * The refresh capacitors take vocm and vsense as their references,
 * so the divider is kept stiff (about 10 kohm, 30 uA) and its bypass
-* settles it in about 25 ns after start-up. vsense sits at 0.58 vdd.
-xrtop   vdd    vsense vss         rppd          w=0.5u  l=25.2u
-xrmid   vsense vocm   vss         rppd          w=0.5u  l=4.8u
+* settles it in about 25 ns after start-up. vsense sits at 0.6 vdd.
+xrtop   vdd    vsense vss         rppd          w=0.5u  l=24u
+xrmid   vsense vocm   vss         rppd          w=0.5u  l=6u
 xrbot   vocm   obot   vss         rppd          w=0.5u  l=30u
 xcocm   vocm   vss                cap_cmim      w=40u   l=40u
 xcsense vsense vss                cap_cmim      w=20u   l=20u

@@ -51,7 +51,7 @@ xmbbnn  rbn    p2     cmsense vss sg13_lv_nmos  w=2u    l=0.5u
 xmbbnp  rbn    p2b    cmsense vdd sg13_lv_pmos  w=4u    l=0.5u
 
 *-- error amplifier: cmsense against vsense, driving cm2 -----------
-* The pair works at vsense, 0.58 vdd, so its tail keeps 50 mV over
+* The pair works at vsense, 0.6 vdd, so its tail keeps 50 mV over
 * saturation at slow_cold, where a pair at vdd/2 left it in triode.
 * Its 80 uA put the loop's crossing near 60 MHz. Half that let the
 * output common mode overshoot 30 mV and more after the kick at the
