@@ -31,9 +31,7 @@ BANDS = [
     ("cmfb_n",      "nmos", "ptap", """
         ~cmfb.xmsp cmfb.xmsp cmfb.xmrp cmfb.xmrn cmfb.xmsn
         cmfb.xmsn cmfb.xmrn cmfb.xmrp cmfb.xmsp ~cmfb.xmsp
-        ~cmfb.xmtp cmfb.xmtp cmfb.xmtn ~cmfb.xmtn
-        ~cmfb.xmes cmfb.xmes cmfb.xmer cmfb.xmet cmfb.xmer cmfb.xmes
-        ~cmfb.xmes"""),
+        ~cmfb.xmtp cmfb.xmtp cmfb.xmtn ~cmfb.xmtn"""),
     ("pair_bottom", "nmos", "ptap", """
         ~ota.xm1b ota.xm1b ota.xm2b ota.xm2b ota.xm1b ~ota.xm1b"""),
     ("pair_middle", "nmos", "ptap", """
@@ -65,15 +63,18 @@ BANDS = [
         cmfb.xmatpp cmfb.xmabpp cmfb.xmbtpp cmfb.xmbbpp
         ota.xmeqp cmfb.xmcd cmfb.xmcx ota.xmeqp
         cmfb.xmbbnp cmfb.xmbtnp cmfb.xmabnp cmfb.xmatnp"""),
-    ("error_p",     "pmos", "ntap", """
-        ~cmfb.xmed cmfb.xmedb cmfb.xmed cmfb.xmeo cmfb.xmeob ~cmfb.xmeo"""),
     ("pdown_p",     "pmos", "ntap", """
         cmfb.xmpdp cmfb.xmpdc2"""),
+    ("error_p",     "pmos", "ntap", """
+        ~cmfb.xmed cmfb.xmedb cmfb.xmed cmfb.xmeo cmfb.xmeob ~cmfb.xmeo"""),
     ("pdown_n",     "nmos", "ptap", """
         ota.xmpdo1p cmfb.xmpdn ota.xmpdo1n"""),
     ("switch_n",    "nmos", "ptap", """
         cmfb.xmatpn cmfb.xmabpn cmfb.xmbtpn cmfb.xmbbpn ota.xmeqn
         cmfb.xmbbnn cmfb.xmbtnn cmfb.xmabnn cmfb.xmatnn"""),
+    ("error_n",     "nmos", "ptap", """
+        ~cmfb.xmes cmfb.xmes cmfb.xmer cmfb.xmet cmfb.xmer cmfb.xmes
+        ~cmfb.xmes"""),
     ("cmfb_caps",   "cap",  "none", """
         cmfb.xcrp cmfb.xcsp cmfb.xcsn cmfb.xcrn"""),
     ("miller",      "cap",  "none", """
@@ -108,6 +109,11 @@ RIGHT = {b: a for a, b in PAIRS}
 
 # phases, kept off the quiet nets of a channel by a supply track
 CLOCKS = ["p1", "p1b", "p2", "p2b"]
+
+# Ports that only testbenches reach. Each keeps a riser beside its
+# devices with the pin on it. A trunk at the side of the core gave
+# cmsense about 300 fF of wire, more than its sensing capacitors.
+LOCAL_PORTS = ["cmsense", "cm1", "cm2"]
 
 #-----------------------------------------------------------------
 # Layers and rules
@@ -778,11 +784,13 @@ def draw_wiring(canvas, runs, ports, extent):
             raise LayoutError(f"{net} has no mirror net {partner} to route against")
     trunked = [n for n in nets if n in ports or sum(1 for k in tracks if k[0] == n) > 1]
     reach = max(-extent[0], extent[1])
-    columns = place_risers(canvas, tracks, [n for n in trunked if n not in ports], reach)
+    inner_nets = [n for n in trunked if n not in ports or n in LOCAL_PORTS]
+    columns = place_risers(canvas, tracks, inner_nets, reach)
 
     # trunk columns, mirrored about x = 0, each with a shield outside it
     slots = [(net, LEFT.get(net, net)) for net in trunked
-             if net in ports and net not in SUPPLY.values() and net not in RIGHT]
+             if net in ports and net not in SUPPLY.values() and net not in RIGHT
+             and net not in LOCAL_PORTS]
     pitch = TRACK + TRACK_SPACE
     inner = reach + 1.0
     shields = []
