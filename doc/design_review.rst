@@ -560,3 +560,153 @@ that covers it.
        phase generator and the bias block is not built yet and stands in
        the open items.
      - CI run time, open item blocks_drawn
+
+7. Review of the circuit with the output common-mode loop
+=========================================================
+
+The circuit with the output common-mode loop, the input gate of 60 um NMOS
+fingers and the noise repair was read and simulated by one reviewer with no
+part in it. The table below gives each finding, the fix taken and the run
+that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The input gate's margin came from the kit model's narrow-width term at
+       60 um NMOS fingers, beyond the 10 um that the model cards give as
+       their valid width. With 10 um fingers the gate of that time reached
+       66.54 dB at slow_cold with the input centre 50 mV high.
+     - high
+     - Every NMOS of the input gate, and of the next stage's gate in the
+       testbenches, is drawn in 10 um fingers: 480/0.25 um in 48 fingers,
+       with a PMOS of 160/0.2 um. The switch sweep prints every gate's
+       finger width and fails a wider NMOS finger (design note on the input
+       gate over the shifted input range).
+     - ``make sweep``, sfdr, sfdr_cm_low, sfdr_cm_high
+   * - 29
+     - At ff, 85 C and 1.08 V a lobe of -0.79 mV lay 0.21 mV inside the 1 mV
+       band 39.6 ns into the hold, and the FVF recovery read 12.4 to
+       19.7 ns against the plan's 3 ns.
+     - high
+     - The lobe is the loop's ring after slewing, damped by the nulling
+       zero. Nulling resistors of 9 um in place of 8 um leave it at about
+       0.4 mV without slowing slow_hot past its margin. The settle testbench
+       prints the band margin. The FVF recovery equals the slewing interval
+       and is counted whole by the settling row, so it stays an open item
+       with that reason (design note on the slow lobe after slewing).
+     - band_margin, band_margin_fast_hot_low, settling_fast_hot_low,
+       ``make mismatch``
+   * - 30
+     - The output error amplifier's tail had 0.134 V across it at slow_cold
+       against a saturation voltage of 0.161 V, and the headroom testbench
+       read only the signal path.
+     - medium
+     - The amplifier works at vsense, 0.6 vdd, from a tap of the vocm
+       divider, and the headroom testbench prints the margins of both
+       common-mode loops beside the signal path (design note on the output
+       error amplifier at vsense).
+     - error_amp_headroom, headroom testbench
+   * - 31
+     - The output common mode peaked 86 to 101 mV above vocm early in each
+       full-scale hold and was still 32 to 37 mV from vocm when the output
+       came within 10 mV, which split the settling of the two signs of a
+       step by 7.2 ns on the unbalanced core. The rows read the common mode
+       at 40 ns only.
+     - high
+     - The error amplifier runs at twice the current, and in the drawing it
+       sits beside the loop's capacitors with cmsense, cm1 and cm2 on short
+       risers, which took cmsense from 296 to 40 fF of wire. The settle
+       testbench prints the excursion from vocm once the output is within
+       10 mV. It is met at tt, both slow corners and ff, 85 C, 1.08 V, and
+       missed at fast_cold, where it stands in the open items with its
+       figure and attempts (design note on the output common mode while the
+       output settles).
+     - cm_excursion, model_agreement, ``make yield-record``
+
+8. Review of the plan's sections on margins, the residue stage and power-down
+=============================================================================
+
+The plan's revision on margins and its section on the residue stage and
+power-down were read by one more reviewer with no part in them. Findings 32
+to 34 and 36 belong to the residue stage, which is not built yet, so no run
+covers them and they stand in the open items with it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Comparator thresholds set by a 4 to 1 reference pair are not at
+       vref/4: at slow_cold with the input common mode 50 mV low the low
+       reference device is off.
+     - high
+     - Thresholds in the charge domain, with a budget of 100 mV of
+       systematic error plus 3 sigma. Not built yet.
+     - none yet, the residue stage's subadc testbench to come
+   * - 33
+     - Cb would be driven by the previous sample's decision, kicking each
+       summing node by up to 0.14 V with a memory of that sample.
+     - high
+     - Latches cleared in track, selects on only with p2 and a resolved
+       decision, break before make. Not built yet.
+     - none yet, the residue stage's settle testbench and logic testbench
+       to come
+   * - 34
+     - Raising every current through iref would take the second-stage NMOS
+       stack to about -96 mV of headroom at slow_hot.
+     - high
+     - A bias option raises the first stage's current alone. Not built yet.
+     - none yet, the residue stage's settle and loop testbenches to come
+   * - 35
+     - Power-down by pulling the mirror gates to their rails would leave the
+       generator's 10 uA flowing into iref.
+     - medium
+     - A transmission gate in series with iref opens in power-down, so the
+       generator saturates, and the power-down current counts iref (design
+       note on power-down).
+     - pd_current, pd_current_fast_cold and pd_current_fast_hot (printed),
+       wakeup
+   * - 36
+     - The residue swing and error budgets were wrongly derived, and the
+       static error from 1/(A beta) cannot share the 1 mV band.
+     - medium
+     - Judged points within 0.5 V of input, the residue error after the gain
+       fit. Not built yet.
+     - none yet, the residue testbench to come
+
+9. Transistor tones against the model
+=====================================
+
+A coherent transistor tone through the whole circuit with the extracted core
+was set beside the model's SFDR by one reviewer. The table below gives the
+finding, which waits for the transistor tones of the drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A coherent tone through the whole circuit reads 2.6 to 8.4 dB below
+       the model's SFDR, and the static cubic grows late in the hold at
+       slow_hot.
+     - medium
+     - The transistor tones are to be recorded beside the model at each
+       corner. Not built yet.
+     - open item transistor_tones

@@ -1,0 +1,34 @@
+# Slow lobe after slewing at ff, 85 C and 1.08 V
+
+At ff, 85 C and 1.08 V the differential output overshot by 9 mV 24 ns into the hold and then rang back to a lobe of -0.78 mV at 37 ns, inside the 1 mV band by only 0.22 mV. The settle testbench now prints band_margin_mv, 1 mV less the largest lobe after the last exit from the band, and the rows band_margin and band_margin_fast_hot_low hold it at least 0.3 mV.
+
+## 1 Cause
+
+The waveform of the extracted core at that point (settle testbench with its nodes saved, error amplifier at 80 uA) rings at about 38 MHz. The overshoot and the lobe are 13 ns apart and fall by a factor of 11, which is a damping ratio near 0.6. The lobe is the second half-period of the loop's own ring after the output leaves slewing, and not a separate slow tail. Three suspects were tried as the plan's revision asks:
+
+- The FVF cells come back into regulation at 16 to 20 ns, before the overshoot peaks at 24 ns.
+- The common-mode loops move the output common mode by 10 to 15 mV over the same interval. Making the output loop twice as fast moved the lobe from 0.79 mV (the figure of the review) to 0.78 mV.
+- The nulling resistor moves the lobe strongly, as the table below shows. Its zero sets the damping of the ring at this corner.
+
+## 2 Attempts
+
+Each is `signoff sim` of the settle testbench at fast_cold with `--at temp=85 --at vdd=1.08` and at slow_hot, on a copy of the project with the change, extracted core, error amplifier at 80 uA, the old input gate.
+
+| Name | Change | Lobe at ff, 85 C, 1.08 V (mV) | Settling there (ns) | Settling at slow_hot (ns) |
+|---|---|---|---|---|
+| r8 | none, Rz 2/8 um | 0.78 | 31.5 | 30.6 |
+| r6 | Rz 2/6 um | 0.04 | 42.5 | not run |
+| r9 | Rz 2/9 um | 0.43 | 30.9 | 36.0 |
+| r10 | Rz 2/10 um | 0.27 | 29.2 | 40.1 |
+| r12 | Rz 2/12 um | 0.12 | 29.5 | not run |
+| cc46 | Cc 46 um, Rz 2/8 um | 0.32 | 33.9 | not run |
+
+A longer resistor damps the ring at the fast corner but makes the loop creep into the band at slow_hot, where r10 needs 40.1 ns. r9 is kept. A smaller resistor (r6) leaves a slow doublet that misses the settling row at this corner.
+
+## 3 Result
+
+With the merged cells the band margin at ff, 85 C and 1.08 V reads 0.53 mV with the input centre 50 mV low and 0.63 mV with it 50 mV high (`signoff sim signoff/sylhold.toml settle --samples 0`, extracted core). The mismatch record of the same point over 40 fixed-seed samples is in doc/mismatch_fast_hot_low.md, written by `make mismatch`.
+
+## 4 FVF recovery
+
+The fvf testbench reads a recovery of 10.8 to 19.4 ns over the four corners against the plan's 3 ns. A cell leaves regulation at the start of every full-scale hold, when the summing node that its follower tracks steps by up to 0.24 V and its shunt gate runs to the clamp, and it returns when the summing-node error falls back inside its window. The recovery time is therefore the length of the slewing interval, set by the first stage's current into Cc, and not a delay of its own added to it. The settling row counts it whole, from the clock edge to the last exit from the band, and the lobe above was traced to the nulling zero and not to the recovery.
