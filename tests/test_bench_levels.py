@@ -2,11 +2,10 @@
 # test_bench_levels.py  level and gain measures of the testbenches
 #-----------------------------------------------------------------
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+import spice_figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SETTLE = ROOT / "benches" / "settle.sp"
@@ -27,19 +26,8 @@ def pwl(points):
 
 def run(tmp_path, sources, control, stop):
     """Runs the lines on the given sources and returns the printed figures."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
-    deck = tmp_path / "deck.sp"
-    deck.write_text("measure test\n" + sources
-                    + f"\n.control\ntran 1n {stop}n\n{control}\n.endc\n.end\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return spice_figures.figures(tmp_path, "measure test", sources, f"tran 1n {stop}n",
+                                 control, timeout=60)
 
 
 #-- output common mode against vocm ---------------------------------

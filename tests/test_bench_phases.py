@@ -2,11 +2,10 @@
 # test_bench_phases.py  delay and gap measures of the phase testbench
 #-----------------------------------------------------------------
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+import spice_figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PHASES = ROOT / "benches" / "phases.sp"
@@ -66,19 +65,8 @@ def phases(hold, track, stop=460.0):
 
 
 def run(tmp_path, sources, stop=460.0):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
-    deck = tmp_path / "deck.sp"
-    deck.write_text("phase test\n" + sources
-                    + f"\n.control\ntran 0.01n {stop}n\n{control()}\n.endc\n.end\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return spice_figures.figures(tmp_path, "phase test", sources, f"tran 0.01n {stop}n",
+                                 control())
 
 
 # delays after each clock rise and fall, ns

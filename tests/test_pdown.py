@@ -2,11 +2,10 @@
 # test_pdown.py  power-down current and wake-up measures
 #-----------------------------------------------------------------
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+import spice_figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDOWN = ROOT / "benches" / "pdown.sp"
@@ -85,19 +84,8 @@ def sources(errors=None, drawn=(0.3e-6, 0.5e-6), into_iref=(0.2e-6, 0.1e-6),
 
 
 def run(tmp_path, deck_sources):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
-    deck = tmp_path / "deck.sp"
-    deck.write_text("measure test\n" + deck_sources
-                    + f"\n.control\ntran 1n {STOP}n 0 0.5n\n{control()}\n.endc\n.end\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return spice_figures.figures(tmp_path, "measure test", deck_sources,
+                                 f"tran 1n {STOP}n 0 0.5n", control())
 
 
 # Run one settles after hold 17 and run two after hold 43, whose
