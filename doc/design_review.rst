@@ -29,10 +29,11 @@ each one. No limit of the specification was eased.
      - FVF nodes centred near 0.4 V with long-channel followers and pair
        devices, shunt gates clamped to about three times the quiescent tap
        current, recovery within 3 ns. Settling is budgeted at slow_cold too.
-       The fvf testbench reads a recovery of 43 to 58 ns over the four
-       corners (schematic), because the FVF nodes follow the output
-       common-mode drift in hold, so the recovery part of the fix is not
-       met and stands in the open items. Settling meets its row.
+       The fvf testbench reads a recovery of 10.8 to 19.4 ns over the four
+       corners (schematic). It equals the slewing interval, which the
+       settling row counts whole, so the recovery part of the fix is not
+       met and stands in the open items with that reason (finding 29).
+       Settling meets its row.
      - fvf bench (least shunt drain-source voltage, recovery time), settling
        row at every corner, settling_yield at slow_cold
    * - 2

@@ -11,7 +11,8 @@ sg13_lv transistors, rppd resistors and cap_cmim capacitors. The OTA and its
 common-mode loops are drawn as one common-centroid core by a klayout.db
 script, and the sign-off simulates that core extracted from its layout. A
 real-number SystemVerilog model stands in for the transistors in the chip's
-simulations.
+simulations. A power-down input pd stops every current of the IP, iref
+included, and the IP wakes within 0.3 us.
 
 The blocks and the nets between them are shown below.
 
@@ -27,7 +28,7 @@ The blocks and the nets between them are shown below.
             |  flip, rst)| outp outn |  (drawn)          |      to next stage
             +-----^------+           +---^---------------+
                   | vcmi                 | vbn vbnc vbp vbpc vclamp
-            +-----+----------------------+--+  vref1 vbcm2 vocm
+            +-----+----------------------+--+  vref1 vbcm2 vocm vsense
  iref  ---->|  bias (cascoded mirrors,      |
             |  replicas, stiff vocm divider)|
             +-------------------------------+
@@ -78,7 +79,7 @@ extracted core. The rows below the specification's are the project's own.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. Items not met are listed in `signoff/pending` with their figures
-and the attempts made, and in section 9 of the datasheet, `doc/datasheet.md`,
+and the attempts made, and in section 10 of the datasheet, `doc/datasheet.md`,
 which describes the design, its pins, sizes, layout, model and testbenches.
 
 ## 2 Design
@@ -87,8 +88,13 @@ In track (clk low) each input charges its sampling capacitor through a
 bottom-plate transmission gate, and in hold (clk high) each capacitor is
 flipped onto the OTA output. A continuous-time loop holds the first-stage
 common mode on a replica level. The output common mode is sensed by
-switched capacitors and held on vocm by an error amplifier that drives the
-gates of the second-stage PMOS sources, so it sits on vocm inside each hold.
+switched capacitors, shifted up to vsense (0.6 vdd) where the error amplifier
+has room, and held on vocm by that amplifier driving the gates of the
+second-stage PMOS sources, so it sits on vocm inside each hold. While pd is
+high a series switch opens iref, the mirror gates go to their rails, the
+vocm divider opens, the phase generator holds track and the outputs go to
+vss. When pd falls the bias restarts by itself and the phases resume with a
+whole hold.
 The phase generator is the design's only logic, built from transistors and
 simulated in every testbench. No synthesised logic exists, so the kit's
 OpenROAD flow and its slack rows do not apply. The real-number model

@@ -25,7 +25,8 @@ sampled differential input. A continuous-time loop sets the first-stage
 common mode. The output common mode is sensed by switched capacitors and
 held on vocm by an error amplifier that drives the gates of the
 second-stage PMOS sources, so it sits on vocm inside every hold and not
-only after many periods.
+only after many periods. A power-down input pd stops every current of the
+IP (section 5).
 
 ```
                  clk (real edges)
@@ -39,7 +40,7 @@ only after many periods.
             |  flip, rst)| outp outn |                   |      to next stage
             +-----^------+           +---^---------------+
                   | vcmi                 | vbn vbnc vbp vbpc vclamp
-            +-----+----------------------+--+  vref1 vbcm2 vocm
+            +-----+----------------------+--+  vref1 vbcm2 vocm vsense
  iref  ---->|  bias (cascoded mirrors,      |
             |  replicas, stiff vocm divider)|
             +-------------------------------+
@@ -51,11 +52,11 @@ them.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | cascoded mirrors from iref, replicas for vref1, vbcm2 and vclamp, vcmi, and the vocm divider |
+| bias | cells/bias.spice | cascoded mirrors from iref, replicas for vref1, vbcm2 and vclamp, vcmi, and the divider for vocm and vsense |
 | ota | cells/ota.spice | FVF-biased class-AB first stage, common-source second stage, Miller Cc with rppd Rz, equalizer |
-| cmfb | cells/cmfb.spice | continuous-time first-stage common-mode loop, switched-capacitor sensing of the output common mode and its error amplifier on vocm |
-| sampler | cells/sampler.spice | input, top-plate and flip gates, Cs, output short |
-| phasegen | cells/phasegen.spice | non-overlapping phases p1, p1e, p2 and their complements |
+| cmfb | cells/cmfb.spice | continuous-time first-stage common-mode loop, switched-capacitor sensing of the output common mode shifted to vsense, and its error amplifier |
+| sampler | cells/sampler.spice | input, top-plate and flip gates, Cs, output short, output pull-downs for power-down |
+| phasegen | cells/phasegen.spice | non-overlapping phases p1, p1e, p2 and their complements, held in track in power-down |
 | core | cells/core.spice | ota and cmfb, the drawn block |
 | wires | cells/wires.spice | estimated wire loads of the nets between blocks |
 
@@ -79,7 +80,8 @@ range.
 | inp, inn | input | 1.0 Vpp differential, common mode vdd/2 within 50 mV, from up to 200 ohm per side |
 | outp, outn | output | 1.0 Vpp differential in hold, common mode vocm near vdd/2, into the next stage's gate and 0.5 pF per side |
 | clk | input | CMOS from 0 to vdd at 10 MHz, low tracks and high holds |
-| iref | input | 10 uA from the chip's bias generator into a diode to vss |
+| iref | input | 10 uA from the chip's bias generator into a diode to vss, opened in power-down |
+| pd | input | CMOS from 0 to vdd, power-down asserted high, tied low in normal operation |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | 0 V, also the substrate |
 
@@ -212,7 +214,36 @@ at tt, 1024 samples, with the parameters of that corner, drawn by
 
 ![Model SFDR spectrum](img/sfdr_spectrum.png)
 
-## 5 Real-number model
+## 5 Power-down
+
+While pd is high every current of the track-and-hold stops, the 10 uA that
+the chip's bias generator drives into iref included, and the blocks rest at
+fixed levels. A transmission gate in series with iref opens, so the
+generator saturates against its own supply instead of flowing into a clamp.
+The mirror gates go to their rails, the replicas and the vocm divider stop,
+the phase generator holds track with the output short on, cm2 goes to vdd,
+the first-stage outputs and the outputs go to vss. Each block makes its own
+complement of pd. When pd falls the self-biased cascode bias restarts by
+itself, and the phase generator waits for the clock, so the first phase
+after release is a whole hold. The design note on power-down lists every
+device.
+
+The figures are given below from the pdown testbench of the runs named in
+section 4, with the core extracted from its layout. The testbench drives pd
+through 50 ohm with 0.1 ns edges, asserts it once in track and once in hold,
+and models the generator as a PMOS mirror that saturates when iref opens.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | ff, 85 C, 1.08 V |
+|---|---|---|---|---|---|---|
+| Supply current with iref in power-down | at most 1 uA at tt | PDTT | PDSC | PDSH | PDFC | PDFH |
+| Wake-up to the first sample within 1 mV | at most 1 us | WUTT | WUSC | WUSH | WUFC | WUFH |
+
+The current at the fast process is printed by two stretch rows and gates
+nothing. At 85 C and 1.08 V it exceeds 1 uA, mostly from the leakage of the
+phase generator's minimum-length drivers, which grew with the input gate's
+load.
+
+## 6 Real-number model
 
 `model/sylhold.sv` is a real-number model with real ports for the inputs and
 outputs and a logic clock. It advances its own state every 20 ps and reads
@@ -282,7 +313,7 @@ gates nothing.
 The model's noise is kT/C alone, as specified, so it stays below the noise
 row's estimate, which adds the OTA's own noise from .noise.
 
-## 6 Sizes
+## 7 Sizes
 
 The sizes that set the main figures are given below with their reasons.
 Every other size is explained beside its device in `cells/`.
@@ -290,25 +321,29 @@ Every other size is explained beside its device in `cells/`.
 | Item | Size | Reason |
 |---|---|---|
 | Cs | cap_cmim 32.6 um square, 1.6 pF per side | kT/C share of the 200 uV noise row, with the feedback factor near 0.5 |
-| Input gates | NMOS 240/0.3 um in four 60 um fingers, PMOS 120/0.2 um in 24 fingers | the even-order tracking delay about each input centre stays within its 160 ps budget (98 ps at worst), because the kit's NMOS threshold falls with finger width and moves the resistance peak up the range |
+| Input gates | NMOS 480/0.25 um in 48 fingers of 10 um, PMOS 160/0.2 um in 32 fingers | the even-order tracking delay about each input centre stays within its 160 ps budget (124 ps at worst) with NMOS fingers no wider than the 10 um that the kit's model cards give as their valid width |
 | Input pair | 100 um, stacked 0.75, 0.5 and 0.35 um | the stack gives the first-stage gain that a long single device cannot, and 1.6 um of total length keeps the feedback factor at 0.46 to 0.57 |
 | FVF taps | 0.6 um beside a 2 um shunt, cascoded from vcmi | each load carries a fixed share of the opposite shunt's current, so the load falls as its side's pair current rises, and the cascode holds the share over corners |
-| Cc and Rz | cap_cmim 43 um square (2.8 pF), rppd 2 um by 8 um (about 1.1 kohm) | Cc sets the crossing near 40 to 65 MHz with at least 60 degrees and lowers the first stage's noise, and Rz puts the zero near the output pole |
+| Cc and Rz | cap_cmim 43 um square (2.8 pF), rppd 2 um by 9 um | Cc sets the crossing near 35 to 65 MHz with at least 60 degrees and lowers the first stage's noise, and Rz damps the ring after slewing at ff, 85 C and 1.08 V without letting slow_hot creep past 40 ns |
 | Output load | cap_cmim 27 um square across the outputs (1.1 pF) | band-limits the second stage's and the nulling resistors' noise above the loop bandwidth and stays out of the common-mode loop |
-| Output common-mode amplifier | NMOS pair 16/1 um, 40 uA tail, PMOS loads copying the second-stage stack | gain inside the hold on the output common mode against vocm, crossing near 29 to 46 MHz |
-| vocm divider | rppd 0.5 um by 30 um each side, cap_cmim 40 um square | about 10 kohm, so the refresh capacitors do not pull vocm off half the supply |
+| Output common-mode amplifier | NMOS pair 32/1 um at vsense, 80 uA tail, PMOS loads copying the second-stage stack | gain inside the hold on the output common mode, crossing near 60 MHz, and 50 mV over saturation on its tail at slow_cold |
+| vocm divider | rppd 0.5 um by 30 um each side, the top split at vsense (0.6 vdd), cap_cmim 40 and 20 um square | about 10 kohm, so the refresh capacitors do not pull vocm or vsense off their levels |
 | Second stage | NMOS 28.5 um and PMOS 120 um, stacked 0.45 and 0.13 um | two high leaves each stack the headroom for 0.25 V of single-ended swing at 1.08 V |
 
-## 7 Layout
+## 8 Layout
 
 `layout/core.py` draws the core with the kit's PCells and writes every wire
 explicitly. The input pair is interdigitated in common centroid with dummies
 at both ends, the matched groups (FVF cells, loads and taps, second stage,
 CMFB pairs) sit side by side in one orientation, and Cc and Rz are mirrored
 for the two halves. The output common-mode amplifier's pair and tail sit in
-the CMFB band, and its PMOS loads in a band of their own, because in the
-CMFB switch band they broke the kit's latch-up rule LU.a. The differential
-nets are not yet drawn as mirror images (section 9). `signoff run signoff/core.toml` holds the core to zero
+a band beside the loop's capacitors, and its PMOS loads in a band of their
+own, because in the CMFB switch band they broke the kit's latch-up rule
+LU.a. The nets that only testbenches reach (cmsense, cm1 and cm2) run on
+risers beside their devices, which keeps cmsense at 40 fF of wire against
+about 100 fF for each sensing capacitor. The power-down devices of the core
+sit in two small bands of their own. The differential
+nets are not yet drawn as mirror images (section 10). `signoff run signoff/core.toml` holds the core to zero
 DRC errors in the kit's KLayout deck, an LVS match and its own dc_gain row on
 the extracted netlist. The kit's deck misses wide lines facing each other and
 passes an N+ area that lies only partly within 20 um of a tie, so
@@ -318,22 +353,23 @@ drawn GDS (`make plots`).
 
 ![Layout of the core](img/core_layout.png)
 
-## 8 Verification
+## 9 Verification
 
 Each testbench is a plain ngspice deck in `benches/` that the sign-off runs at
 every corner. Every deck feeds the input through 200 ohm per side and the
 clock through 50 ohm with 0.1 ns edges, and loads the outputs with the next
-stage of `benches/nextstage.spice`. Transients start the phase latch in track,
-cm2 at the replica level vbcm2 and the sensing node cmsense on vocm, so three
-clock periods of warm-up serve.
+stage of `benches/nextstage.spice`. Transients start the phase latch and the power-down
+latches in track, cm2 at the replica level vbcm2 and the sensing node cmsense
+on vsense, so three clock periods of warm-up serve. Every testbench but
+pdown holds pd low.
 The testbenches and their methods are listed below.
 
 | Testbench | Figure | Method |
 |---|---|---|
 | function | error_mv | staircase of six levels over +/-0.5 V, held value 40 ns into hold |
-| settle | settle_ns, ocm_mv, ocm_level_mv | full-scale samples of both signs, last exit from 1 mV, long holds for the final values, which must span 1.0 V within 3 mV; output common mode 40 ns into each hold against its long-hold level and against vocm |
+| settle | settle_ns, band_margin_mv, cm_excursion_mv, ocm_mv, ocm_level_mv | full-scale samples of both signs, last exit from 1 mV, long holds for the final values, which must span 1.0 V within 3 mV; 1 mV less the largest lobe after the last exit; the output common mode's largest distance from vocm from the output's first entry within 10 mV to the end of each hold; output common mode 40 ns into each hold against its long-hold level and against vocm |
 | gain | gain_db | long holds at -0.5, -0.45, -0.4, 0, +0.4, +0.45 and +0.5 V, least segment gain |
-| headroom | margin_mv | drain-source margin over saturation of the top device of every signal-path stack at the end of both full-scale holds (schematic core) |
+| headroom | margin_mv, first_cm_margin_mv, error_amp_margin_mv | drain-source margin over saturation of the top device of every stack at the end of both full-scale holds, for the signal path, the first-stage common-mode loop and the output error amplifier (schematic core) |
 | loop | pm_deg, ugf_mhz, beta | Tian probes at both summing nodes in a pinned hold point |
 | cmloop | pm_deg | Tian probes at cm1 and at cm2, the output of the output common-mode amplifier, in hold (schematic core) |
 | fvf | pm_deg | FVF loop of cell a broken at its shunt gate at three operating points (schematic core) |
@@ -341,6 +377,8 @@ The testbenches and their methods are listed below.
 | coregain | gain_db | the core alone with the bias block and cap_cmim feedback, the same seven holds as gain (`signoff/core.toml`) |
 | startup | startup_us | supply ramp from zero with the clock running |
 | power | power_mw | supply power with a 1.9 MHz full-scale tone |
+| phases | delay_ns, gap_ns | clock rise to the later of p2 rising and p2b falling, and the least of the early, hold and track non-overlap gaps, whole circuit with the switch load |
+| pdown | pd_current_ua, wakeup_us | supply current plus the current into iref in power-down, pd asserted once in track and once in hold, and the time from the fall of pd to the first held sample within 1 mV of continuous operation |
 | model (command) | sfdr_db, sfdr_cm_low_db, sfdr_cm_high_db, settle_diff_ns | model parameters from the transistors once per corner, a coherent tone through the model at vdd/2 and 50 mV to each side measured by tools/sfdr.py, and the settle testbench on the transistors against the same step on the model |
 
 The AC testbenches (loop, noise, cmloop, fvf) include one opened top level,
@@ -373,12 +411,11 @@ patch in `tests/faults/`. One wires the Miller capacitors past their nulling
 resistors and must fail the phase-margin row. One feeds the p2b driver from
 the p2 tap of the phase generator and must fail the typical function row. One
 draws the input gate's PMOS a tenth as wide, so the tracking resistance climbs
-with level, and must fail the model's sfdr row (the patched copy read 53.52 dB at slow_cold when
-the present input gate was sized, from the sfdr command bench that the model
-bench has since replaced). One drops a row of
+with level, and must fail the model's sfdr row (the patched copy read 52.69 dB at slow_cold from the
+model bench when the present input gate was sized). One drops a row of
 substrate ties from the drawn core and must fail its DRC.
 
-## 9 Open items
+## 10 Open items
 
 The items below are not met or not built. Each is listed in
 `signoff/pending` with its reason and the attempts made.

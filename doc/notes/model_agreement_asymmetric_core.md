@@ -38,3 +38,16 @@ With the input gate redrawn in 10 um NMOS fingers and the larger next-stage gate
 | fast_cold | 19.86 ns, 19.98 ns | 12.71 ns, 12.25 ns | 7.73 ns |
 
 The two signs now settle within 2.2 ns of each other, so the miss no longer comes from the difference between them. The model is faster than the transistors at tt and fast_cold and slower at slow_cold. At fast_cold the transistors overshoot by 34 mV after slewing into the larger load and leave the 1 mV band only after 20 ns, which the model's loop modes, fitted to the small-signal loop gain, do not reproduce. The cause was not traced further, and the row stays in signoff/pending with these figures.
+
+## With the output common-mode loop at twice the speed
+
+With the error amplifier at 80 uA, cmsense, cm1 and cm2 on short risers in the drawing, and the 9 um nulling resistors (design notes on the output common mode while the output settles and on the slow lobe after slewing), the same bench reads the settling times below (`signoff sim signoff/sylhold.toml model noise gain startup power pdown --samples 0 -j 8`, extracted core).
+
+| Corner | Transistors, rising and falling | Model, rising and falling | Apart |
+|---|---|---|---|
+| tt | 21.72 ns, 20.09 ns | 24.01 ns, 24.63 ns | 4.54 ns |
+| slow_cold | 32.55 ns, 31.44 ns | 33.82 ns, 34.61 ns | 3.17 ns |
+| slow_hot | 34.36 ns, 33.41 ns | 35.08 ns, 36.19 ns | 2.78 ns |
+| fast_cold | 15.84 ns, 12.35 ns | 18.36 ns, 18.72 ns | 6.38 ns |
+
+The row is met at tt, slow_cold and slow_hot. At fast_cold the two signs of the transistors' step settle 3.5 ns apart, and the output common mode still moves 27 mV while the output settles there, the one corner where cm_excursion is missed. The model, whose loop is symmetric, settles 2.5 ns later than the slower sign. The row stays in signoff/pending for fast_cold until the common mode is quiet there and the core is balanced.
