@@ -426,7 +426,9 @@ def write_parameters(path, corner, values):
              "# from transistor runs of this corner; do not edit",
              f"# loop testbench: crossover {values['ugf'] / 1e6:.2f} MHz, phase margin "
              f"{values['phase_margin']:.2f} deg, fitted within a factor "
-             f"{math.exp(values['loop_misfit']):.3f} from {LOOP_BAND[0] / 1e6:g} MHz to {LOOP_BAND[1] / 1e9:g} GHz"]
+             f"{math.exp(values['loop_misfit']):.3f} from {LOOP_BAND[0] / 1e6:g} MHz to {LOOP_BAND[1] / 1e9:g} GHz",
+             f"# hold start: {values['t_hold_late'] * 1e12:.1f} ps later than the transistors' slew line "
+             f"asks, held one model step after the sampling instant where the line asks earlier"]
     for name, unit, about in UNITS:
         numbers = " ".join(f"{value:<13.6g}" for value in np.atleast_1d(values[name]))
         lines.append(f"{name:<14} {numbers:<28} # {unit:<5} {about}")
@@ -439,6 +441,38 @@ def write_parameters(path, corner, values):
     for level, resistance, junction in values["track"]:
         lines.append(f"track          {round(level, 2) + 0.0:<+7.2f} {resistance:<12.6g} {junction:.6g}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+#-----------------------------------------------------------------
+# Hold start
+#-----------------------------------------------------------------
+
+# the model's step in every bench; the hold loop starts at least one step
+# after the sampling instant, since the model takes the held value there
+MODEL_STEP = 20e-12
+# a later start than the line asks moves the model's settling by as much;
+# a tenth of the model_agreement row's 5 ns is the most accepted
+HOLD_LATE_MOST = 0.5e-9
+
+
+def hold_start(t_line, group_delay, t_sample):
+    """Clock rise to the start of the model's hold loop, and how late it is.
+
+    The model's slew line leaves zero one group delay of its loop after
+    the loop starts, so the loop starts at t_line less the group delay.
+    Where that falls before the sampling instant (the transistors' line
+    leaves zero early at slow_hot, where the output slews slowest after a
+    fast first kick), the loop starts one model step after the sample
+    instead, and the second value says how much later than the line asks.
+    """
+    asked = t_line - group_delay
+    start = max(asked, t_sample + MODEL_STEP)
+    late = start - asked
+    if late > HOLD_LATE_MOST:
+        raise ExtractError(f"the transistors' slew line asks the hold loop to start at "
+                           f"{asked * 1e9:.3f} ns, {late * 1e9:.3f} ns before the sampling "
+                           f"instant's {t_sample * 1e9:.3f} ns allows")
+    return start, late
 
 
 #-----------------------------------------------------------------
@@ -499,11 +533,8 @@ def extract(out):
     for order, error in enumerate(values["static_error"], start=1):
         values[f"gain_a{order}"] = values["beta"] * error
 
-    # the model's slew line starts one group delay of its loop after t_hold
-    values["t_hold"] = values["t_line"] - values["group_delay"]
-    if values["t_hold"] <= 0:
-        raise ExtractError(f"the hold loop would start {values['t_hold'] * 1e9:.2f} ns from the clock "
-                           f"edge, not after it")
+    values["t_hold"], values["t_hold_late"] = hold_start(values["t_line"], values["group_delay"],
+                                                         values["t_sample"])
 
     values["offset"] = figure(logs["offset"], "offset_v", offset_folder)
 

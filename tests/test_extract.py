@@ -276,3 +276,24 @@ def test_deck_with_unknown_parameter_fails(tmp_path, monkeypatch):
     with pytest.raises(extract.ExtractError):
         extract.write_deck("benches/model/track.sp", tmp_path / "run", "h.spice", "n.spice",
                            {"cs_width": "1u"})
+
+
+#-----------------------------------------------------------------
+# Hold start
+#-----------------------------------------------------------------
+
+def test_hold_start_one_group_delay_before_the_line():
+    start, late = extract.hold_start(2.0e-9, 0.8e-9, 0.1e-9)
+    assert start == pytest.approx(1.2e-9)
+    assert late == 0.0
+
+
+def test_hold_start_not_before_the_sample():
+    start, late = extract.hold_start(1.0e-9, 0.9e-9, 0.15e-9)
+    assert start == pytest.approx(0.15e-9 + extract.MODEL_STEP)
+    assert late == pytest.approx(0.15e-9 + extract.MODEL_STEP - 0.1e-9)
+
+
+def test_hold_start_far_before_the_sample_fails():
+    with pytest.raises(extract.ExtractError, match="before the sampling"):
+        extract.hold_start(0.5e-9, 1.0e-9, 0.2e-9)
