@@ -29,6 +29,12 @@ A longer resistor damps the ring at the fast corner but makes the loop creep int
 
 With the merged cells the band margin at ff, 85 C and 1.08 V reads 0.53 mV with the input centre 50 mV low and 0.63 mV with it 50 mV high (`signoff sim signoff/sylhold.toml settle --samples 0`, extracted core). The mismatch record of the same point over 40 fixed-seed samples is in doc/mismatch_fast_hot_low.md, written by `make mismatch`.
 
+The clean-clone sign-off of the present circuit (input gate in 10 um fingers, error amplifier at vsense) reads a band margin of 0.644 mV at fast_cold, and at ff, 85 C, 1.08 V 0.644 mV with the input centre 50 mV low and 0.84 to 0.88 mV otherwise (`signoff run signoff/sylhold.toml`, extracted core).
+
+### Under mismatch
+
+`make mismatch` (40 fixed-seed samples at ff, 85 C, 1.08 V, extracted core) settles every sample within 40 ns, worst 34.19 ns and mean plus 3 sigma 35.35 ns, but two samples keep less than 0.3 mV of band margin: seed 35 with 0.214 mV and seed 29 with 0.240 mV (mean 0.663 mV, mean less 3 sigma 0.117 mV). The settle waveforms of seed 35 and of the same point without mismatch, read 20 to 50 ns into the rising hold, show the same shape: the output passes its final value near 20 ns, overshoots and rings back once. Without mismatch the overshoot peaks at +6.95 mV and the lobe after the last exit at -0.29 mV; in seed 35 the overshoot peaks at +13.83 mV and the lobe at -0.79 mV, and in seed 29 at +13.12 and -0.76 mV. The lobe stays near 4 to 6 % of the overshoot, so the loop's damping is unchanged and mismatch enlarges the overshoot at the end of slewing. The record lists both samples as misses. Removing them needs a smaller overshoot after slewing or more damping, each of which moves slow_hot's settling (34.36 ns) toward its 40 ns; no attempt on it is recorded yet, and it stands in signoff/pending as band_margin_mismatch.
+
 ## 4 FVF recovery
 
 The fvf testbench reads a recovery of 10.8 to 19.4 ns over the four corners against the plan's 3 ns. A cell leaves regulation at the start of every full-scale hold, when the summing node that its follower tracks steps by up to 0.24 V and its shunt gate runs to the clamp, and it returns when the summing-node error falls back inside its window. The recovery time is therefore the length of the slewing interval, set by the first stage's current into Cc, and not a delay of its own added to it. The settling row counts it whole, from the clock edge to the last exit from the band, and the lobe above was traced to the nulling zero and not to the recovery.

@@ -65,3 +65,8 @@ x2 is kept. In x3 the dummies turned the track-phase offset from -55 mV to +15 a
 ## 4 Result and what stays open
 
 The sign-off figures of the kept circuit are in the README and the datasheet. cm_excursion is met at tt, slow_cold, slow_hot and at ff, 85 C, 1.08 V, and missed at fast_cold, where it is listed in signoff/pending with its figure. What remains there is the track-phase offset that the next stage's kick leaves through the refresh switches, and the hump after slewing, both largest at 1.32 V. The rows output_cm_settling, ocm_level, cm_phase_margin and fvf_phase_margin stay met.
+
+### Under mismatch
+
+Two records over 40 fixed-seed samples read the excursion and the level 40 ns into the hold, with the core extracted. At slow_cold (`doc/mismatch_slow_cold.md`, from the sign-off's settling_yield run) the excursion is at worst 8.12 mV with a mean plus 3 sigma of 8.85 mV, and ocm_level at worst 8.12 mV with 9.52 mV; both are met. At ff, 85 C, 1.08 V (`doc/mismatch_fast_hot_low.md`, `make mismatch`) the excursion is at worst 16.21 mV with a mean plus 3 sigma of 20.74 mV, two samples over 15 mV, and ocm_level at worst 9.43 mV with 12.09 mV, met. The excursion under mismatch at that point stands in signoff/pending as cm_excursion_mismatch, beside the fast_cold miss of the cm_excursion row.
+
