@@ -58,7 +58,7 @@ CROSSING_CONFIG  := crossings/crossings.toml
 CROSSINGS        := ss_bcs_cold ss_bcs_hot ff_wcs tt_wcs tt_bcs \
                     tt_hot_low tt_bcs_hot_low tt_wcs_hot_low ff_bcs_hot_low ff_wcs_hot_low
 CROSSINGS_CM     := tt_hot_low tt_bcs_hot_low tt_wcs_hot_low ff_bcs_hot_low ff_wcs_hot_low
-CROSSING_BENCHES := function settle gain startup loop cmloop fvf noise
+CROSSING_BENCHES := function settle gain headroom startup phases pdown loop cmloop fvf noise
 CROSSING_JOBS    ?= 3
 CROSSING_OUT     ?= build/crossings
 CROSSING_DOC     ?= doc/crossings

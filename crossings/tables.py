@@ -27,6 +27,13 @@ COLUMNS = [
     ("fvf_phase_margin",   "FVF PM (deg)"),
     ("startup",            "Start-up (us)"),
     ("noise",              "Noise (uV)"),
+    ("cm_excursion",       "CM excursion (mV)"),
+    ("band_margin",        "Band margin (mV)"),
+    ("error_amp_headroom", "Error amp room (mV)"),
+    ("phase_delay",        "Phase delay (ns)"),
+    ("phase_gap",          "Phase gap (ns)"),
+    ("wakeup",             "Wake-up (us)"),
+    ("pd_current",         "PD current (uA)"),
 ]
 
 NETLISTS = re.compile(r"Not a sign-off\. (.+?); runs in")
@@ -236,9 +243,9 @@ def views(layouts):
     if not layouts:
         return "Every block is simulated from its schematic."
     return (f"The drawn blocks ({', '.join(layouts)}) are simulated from their "
-            "extracted layouts and the others from their schematics. The cmloop and "
-            "fvf testbenches include the schematic ota and cmfb themselves, because "
-            "they break loops inside the core.")
+            "extracted layouts and the others from their schematics. The cmloop, fvf "
+            "and headroom testbenches include the schematic ota and cmfb themselves, "
+            "because they break loops inside the core or read its devices by name.")
 
 
 def readme(names, corners, runs, cm_runs, benches, jobs, layouts):
