@@ -601,7 +601,10 @@ that covers it. No limit was eased.
        0.4 mV without slowing slow_hot past its margin. The settle testbench
        prints the band margin. The FVF recovery equals the slewing interval
        and is counted whole by the settling row, so it stays an open item
-       with that reason (design note on the slow lobe after slewing).
+       with that reason (design note on the slow lobe after slewing). Over
+       40 mismatch samples at that point every sample settles within 40 ns
+       (worst 34.19 ns), and two keep less than 0.3 mV of band margin
+       (worst 0.214 mV), listed open as band_margin_mismatch.
      - band_margin, band_margin_fast_hot_low, settling_fast_hot_low,
        ``make mismatch``
    * - 30

@@ -52,30 +52,40 @@ extracted core. The rows below the specification's are the project's own.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 3 mV | 0.801 mV | tt | extracted | met |
-| function | at most 3 mV | 0.8835 mV | slow_hot | extracted | met |
-| settling | at most 40 ns | 31.0615 ns | slow_hot | extracted | met |
+| function_typical | at most 3 mV | 0.706 mV | tt | extracted | met |
+| function | at most 3 mV | 1.0577 mV | slow_hot | extracted | met |
+| settling | at most 40 ns | 34.362 ns | slow_hot | extracted | met |
 | settling_yield | at least 0.975 | 1 | slow_cold, 40 samples | extracted | met |
-| dc_gain | at least 66 dB | 69.0721 dB | slow_hot | extracted | met |
-| dc_gain (core alone) | at least 66 dB | 69.0791 dB | slow_hot | extracted | met |
-| dc_gain_stretch | at least 72 dB | 69.0721 dB | slow_hot | extracted | missed (stretch) |
-| phase_margin | at least 60 deg | 68.6018 deg | fast_cold | extracted | met |
-| cm_phase_margin | at least 45 deg | 57.6648 deg | fast_cold | schematic | met |
-| fvf_phase_margin | at least 45 deg | 53.6808 deg | slow_hot | schematic | met |
+| dc_gain | at least 66 dB | 68.999 dB | slow_hot | extracted | met |
+| dc_gain (core alone) | at least 66 dB | 69.066 dB | slow_hot | extracted | met |
+| dc_gain_stretch | at least 72 dB | 68.999 dB | slow_hot | extracted | missed (stretch) |
+| phase_margin | at least 60 deg | 68.125 deg | fast_cold | extracted | met |
+| cm_phase_margin | at least 45 deg | 47.504 deg | fast_cold | schematic | met |
+| fvf_phase_margin | at least 45 deg | 53.156 deg | slow_hot | schematic | met |
 | startup | at most 5 us | 0.95 us | tt | extracted | met |
-| noise | at most 200 uV | 180.28 uV | slow_hot | extracted | met |
-| power | at most 2.8 mW | 1.16058 mW | tt | extracted | met |
-| sfdr | at least 66 dB | 77.75 dB | slow_cold | model | met |
-| sfdr_stretch | at least 72 dB | 77.75 dB | slow_cold | model | met (stretch) |
-| model_agreement | at most 5 ns | 7.339 ns | tt | model against extracted | missed, listed |
-| sfdr_cm_low | at least 66 dB | 74.28 dB | slow_cold | model | met |
-| sfdr_cm_high | at least 66 dB | 73.27 dB | slow_cold | model | met |
-| settling_fast_hot_low | at most 40 ns | 32.1448 ns | ff, 85 C, 1.08 V, input centre +50 mV | extracted | met |
-| fvf_phase_margin_fast_hot_low | at least 45 deg | 55.3257 deg | tt, 85 C, 1.08 V | schematic | met |
-| dc_gain_fast_hot_low | at least 66 dB | 66.7037 dB | ff, 85 C, 1.08 V | extracted | met |
-| output_cm_settling | at most 10 mV | 7.4712 mV | tt | extracted | met |
-| ocm_level | at most 15 mV | 7.2614 mV | slow_cold | extracted | met |
-| headroom_margin | at least 50 mV | -23.6569 mV | slow_hot | schematic | missed (stretch) |
+| noise | at most 200 uV | 179.77 uV | slow_hot | extracted | met |
+| power | at most 2.8 mW | 1.2395 mW | tt | extracted | met |
+| sfdr | at least 66 dB | 74.35 dB | tt | model | met |
+| sfdr_stretch | at least 72 dB | 74.35 dB | tt | model | met (stretch) |
+| model_agreement | at most 5 ns | 6.378 ns | fast_cold | model against extracted | missed, listed |
+| phase_delay | at most 1.5 ns | 1.4556 ns | slow_hot | extracted | met |
+| phase_gap | at least 0.2 ns | 0.2271 ns | fast_cold | extracted | met |
+| sfdr_cm_low | at least 66 dB | 75.69 dB | slow_cold | model | met |
+| sfdr_cm_high | at least 66 dB | 69.38 dB | slow_cold | model | met |
+| settling_fast_hot_low | at most 40 ns | 31.862 ns | ff, 85 C, 1.08 V, input centre +50 mV | extracted | met |
+| fvf_phase_margin_fast_hot_low | at least 45 deg | 54.63 deg | tt, 85 C, 1.08 V | schematic | met |
+| dc_gain_fast_hot_low | at least 66 dB | 66.93 dB | ff, 85 C, 1.08 V | extracted | met |
+| output_cm_settling | at most 10 mV | 3.8094 mV | slow_cold | extracted | met |
+| ocm_level | at most 15 mV | 5.4399 mV | slow_cold | extracted | met |
+| cm_excursion | at most 15 mV | 27.281 mV | fast_cold | extracted | missed, listed |
+| band_margin | at least 0.3 mV | 0.6443 mV | fast_cold | extracted | met |
+| band_margin_fast_hot_low | at least 0.3 mV | 0.6441 mV | ff, 85 C, 1.08 V, input centre -50 mV | extracted | met |
+| headroom_margin | at least 50 mV | -26.012 mV | slow_hot | schematic | missed (stretch) |
+| error_amp_headroom | at least 50 mV | 64.704 mV | slow_cold | schematic | met |
+| pd_current | at most 1 uA | 0.1136 uA | tt | extracted | met |
+| pd_current_fast_cold | at most 1 uA | 0.1727 uA | fast_cold | extracted | met (stretch) |
+| pd_current_fast_hot | at most 1 uA | 1.1614 uA | ff, 85 C, 1.08 V | extracted | missed (stretch) |
+| wakeup | at most 1 us | 0.28 us | slow_hot | extracted | met |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. Items not met are listed in `signoff/pending` with their figures

@@ -121,41 +121,72 @@ The rows below come from `signoff run signoff/sylhold.toml` and
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at most 3 mV | 0.801 mV | tt | met |
-| function | at most 3 mV | 0.8835 mV | slow_hot | met |
-| settling | at most 40 ns | 31.0615 ns | slow_hot | met |
+| function_typical | at most 3 mV | 0.706 mV | tt | met |
+| function | at most 3 mV | 1.0577 mV | slow_hot | met |
+| settling | at most 40 ns | 34.362 ns | slow_hot | met |
 | settling_yield | at least 0.975 | 1 | slow_cold, 40 samples | met |
-| dc_gain | at least 66 dB | 69.0721 dB | slow_hot | met |
-| dc_gain (core alone) | at least 66 dB | 69.0791 dB | slow_hot | met |
-| dc_gain_stretch | at least 72 dB | 69.0721 dB | slow_hot | missed (stretch) |
-| phase_margin | at least 60 deg | 68.6018 deg | fast_cold | met |
+| dc_gain | at least 66 dB | 68.999 dB | slow_hot | met |
+| dc_gain (core alone) | at least 66 dB | 69.066 dB | slow_hot | met |
+| dc_gain_stretch | at least 72 dB | 68.999 dB | slow_hot | missed (stretch) |
+| phase_margin | at least 60 deg | 68.125 deg | fast_cold | met |
 | startup | at most 5 us | 0.95 us | tt | met |
-| noise | at most 200 uV | 180.28 uV | slow_hot | met |
-| power | at most 2.8 mW | 1.16058 mW | tt | met |
-| settling_fast_hot_low | at most 40 ns | 32.1448 ns | ff, 85 C, 1.08 V, input centre +50 mV | met |
-| dc_gain_fast_hot_low | at least 66 dB | 66.7037 dB | ff, 85 C, 1.08 V | met |
-| output_cm_settling | at most 10 mV | 7.4712 mV | tt | met |
-| ocm_level | at most 15 mV | 7.2614 mV | slow_cold | met |
+| noise | at most 200 uV | 179.77 uV | slow_hot | met |
+| power | at most 2.8 mW | 1.2395 mW | tt | met |
+| phase_delay | at most 1.5 ns | 1.4556 ns | slow_hot | met |
+| phase_gap | at least 0.2 ns | 0.2271 ns | fast_cold | met |
+| settling_fast_hot_low | at most 40 ns | 31.862 ns | ff, 85 C, 1.08 V, input centre +50 mV | met |
+| dc_gain_fast_hot_low | at least 66 dB | 66.93 dB | ff, 85 C, 1.08 V | met |
+| output_cm_settling | at most 10 mV | 3.8094 mV | slow_cold | met |
+| ocm_level | at most 15 mV | 5.4399 mV | slow_cold | met |
+| cm_excursion | at most 15 mV | 27.281 mV | fast_cold | missed, listed |
+| band_margin | at least 0.3 mV | 0.6443 mV | fast_cold | met |
+| band_margin_fast_hot_low | at least 0.3 mV | 0.6441 mV | ff, 85 C, 1.08 V, input centre -50 mV | met |
+| pd_current | at most 1 uA | 0.1136 uA | tt | met |
+| pd_current_fast_cold | at most 1 uA | 0.1727 uA | fast_cold | met (stretch) |
+| pd_current_fast_hot | at most 1 uA | 1.1614 uA | ff, 85 C, 1.08 V | missed (stretch) |
+| wakeup | at most 1 us | 0.28 us | slow_hot | met |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It adds .noise of the pinned hold circuit from 1 kHz to 10 GHz to
 the sampled kT/C term, with the feedback factor measured in the same
-testbench. At slow_hot the groups read 108.3 uV from the first stage, 65.2 uV from the second stage, 68.7 uV from the nulling resistors, 10.8 uV from the common-mode loops and 40.9 uV from the switches, bias, phases and next stage (`tools/noise_groups.py`,
+testbench. At slow_hot the groups read 110.7 uV from the first stage, 61.1 uV from the second stage, 67.9 uV from the nulling resistors, 10.5 uV from the common-mode loops and 40.1 uV from the switches, bias, phases and next stage (`tools/noise_groups.py`,
 matched by the devices' nets on the extracted core).
+
+Two records give the settle testbench's figures over 40 fixed-seed mismatch
+samples with the core extracted, in `doc/mismatch_slow_cold.md` (the
+sign-off's settling_yield run at slow_cold) and `doc/mismatch_fast_hot_low.md`
+(`make mismatch`, ff, 85 C, 1.08 V). The worst and the mean plus 3 sigma are
+given below, with the mean less 3 sigma for the band margin.
+
+| Figure | Limit | slow_cold worst | slow_cold 3 sigma | ff, 85 C, 1.08 V worst | ff, 85 C, 1.08 V 3 sigma |
+|---|---|---|---|---|---|
+| Settling to 1 mV | at most 40 ns | 34.82 ns | 36.55 ns | 34.19 ns | 35.35 ns |
+| Band margin | at least 0.3 mV | 0.783 mV | 0.761 mV | 0.214 mV (2 of 40 under) | 0.117 mV |
+| Output CM excursion once within 10 mV | at most 15 mV | 8.12 mV | 8.85 mV | 16.21 mV (2 of 40 over) | 20.74 mV |
+| Output CM from vocm 40 ns into hold | at most 15 mV | 8.12 mV | 9.52 mV | 9.43 mV | 12.09 mV |
+| Output CM 40 ns into hold from its final | at most 10 mV | 3.98 mV | 4.10 mV | 3.80 mV | 5.47 mV |
 
 ### 4.2 Transistors, schematic core
 
 Three testbenches break loops inside the core or read its devices by name,
 so they simulate the schematic of ota and cmfb. Their rows come from the
 same run. headroom_margin is a stretch row of the project on the plan's
-50 mV margin and gates nothing.
+50 mV margin and gates nothing. error_amp_headroom holds every device of the
+output common-mode error amplifier 50 mV over saturation at slow_cold, where
+its tail had least room before it moved to vsense. At 85 C its input pair
+keeps less: 39.5 mV at slow_hot, and 35.4 mV with ss transistors and bcs
+passives in the crossing runs; that stands in the open items under
+headroom_full_scale. cm_phase_margin is
+the worse of the two common-mode loops, the first stage's at cm1 and the
+output's at cm2.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| cm_phase_margin | at least 45 deg | 57.6648 deg | fast_cold | met |
-| fvf_phase_margin | at least 45 deg | 53.6808 deg | slow_hot | met |
-| fvf_phase_margin_fast_hot_low | at least 45 deg | 55.3257 deg | tt, 85 C, 1.08 V | met |
-| headroom_margin | at least 50 mV | -23.6569 mV | slow_hot | missed (stretch) |
+| cm_phase_margin | at least 45 deg | 47.504 deg | fast_cold | met |
+| fvf_phase_margin | at least 45 deg | 53.156 deg | slow_hot | met |
+| fvf_phase_margin_fast_hot_low | at least 45 deg | 54.63 deg | tt, 85 C, 1.08 V | met |
+| headroom_margin | at least 50 mV | -26.012 mV | slow_hot | missed (stretch) |
+| error_amp_headroom | at least 50 mV | 64.704 mV | slow_cold | met |
 
 ### 4.3 Model
 
@@ -167,50 +198,77 @@ below gives each corner.
 
 | Corner | SFDR at vdd/2 | SFDR, centre -50 mV | SFDR, centre +50 mV | Gate at vdd/2 | Gate at most | Model settling | Transistor settling | Apart |
 |---|---|---|---|---|---|---|---|---|
-| tt | 84.63 dB | 87.47 dB | 79.55 dB | 9.6 ohm | 35.0 ohm | 22.97 ns | 22.45 ns | 7.34 ns |
-| slow_cold | 77.75 dB | 74.28 dB | 73.27 dB | 17.6 ohm | 77.6 ohm | 32.60 ns | 30.16 ns | 5.04 ns |
-| slow_hot | 84.23 dB | 81.47 dB | 77.85 dB | 17.8 ohm | 56.8 ohm | 33.78 ns | 31.06 ns | 3.65 ns |
-| fast_cold | 83.30 dB | 83.95 dB | 83.10 dB | 5.3 ohm | 19.4 ohm | 17.87 ns | 18.85 ns | 0.98 ns |
+| tt | 74.35 dB | 79.74 dB | 71.75 dB | 5.7 ohm | 28.2 ohm | 24.63 ns | 21.72 ns | 4.54 ns |
+| slow_cold | 77.71 dB | 75.69 dB | 69.38 dB | 15.9 ohm | 76.8 ohm | 34.61 ns | 32.55 ns | 3.17 ns |
+| slow_hot | 77.55 dB | 81.79 dB | 73.60 dB | 11.5 ohm | 48.5 ohm | 36.19 ns | 34.36 ns | 2.78 ns |
+| fast_cold | 75.79 dB | 78.37 dB | 73.00 dB | 3.1 ohm | 17.4 ohm | 18.72 ns | 15.84 ns | 6.38 ns |
 
 The sfdr row and the project's rows on the input centre (at least 66 dB) are
-met at every corner, and so is the 72 dB stretch. The gate columns give the
-input gate's resistance from the tracking table, at vdd/2 and at most over
-the input's span about either centre. The settling columns give the worse of
-the two step signs and the last column the worse per-step difference. The
-model_agreement row (at most 5 ns) is missed at tt and slow_cold, because
-the extracted core settles up to 7.2 ns apart on the two signs of the same
-step while the symmetric model lands between them (design note on the model
-agreement on the asymmetric extracted core). It stands in the open items
-until the core's differential nets are drawn as mirror images.
+met at every corner, and so is the 72 dB stretch of the sfdr row. The gate
+columns give the input gate's resistance from the tracking table, at vdd/2
+and at most over the input's span about either centre. The settling columns
+give the worse of the two step signs and the last column the worse per-step
+difference. The model_agreement row (at most 5 ns) is met at tt, slow_cold
+and slow_hot and missed at fast_cold. There the transistors settle in
+15.84 ns on the rising step and 12.35 ns on the falling one, ringing into the
+band after an overshoot that the model's slew line and loop modes do not
+reproduce, while the model takes 18.36 and 18.72 ns. The output common mode
+there still moves 27 mV while the output settles (cm_excursion). Both stand
+in the open items (design notes on the model agreement on the asymmetric
+extracted core and on the output common mode while the output settles).
+
+The extraction starts the model's hold loop one group delay of its fitted
+loop before the transistors' slew line leaves zero. Where that would fall
+before the sampling instant, it starts one model step (20 ps) after the
+sample instead and writes how much later than the line asks into the
+parameter file's header, and it stops with an error beyond 0.5 ns. None of
+the four corners above needed it. The planted fault with the narrow input
+PMOS did: at slow_hot its line asked for a start 14 ps before the sample.
 
 ### 4.4 Crossings
 
-`make crossings` ran every testbench but power at ten crossings of the
-specified ranges that no sign-off corner holds, ss with bcs passives, ff with
-wcs passives, tt with either, and tt and ff at 85 C and 1.08 V with each
-passive corner and the input common mode 50 mV to either side (extracted
-core). Every row was met at every crossing. The closest are noise at
-196.3 uV with ss transistors and bcs passives at 85 C, the DC gain at
-66.70 dB with ff transistors and bcs passives at 85 C and 1.08 V, and
-settling at 33.86 ns with ff transistors and wcs passives there. The tables
-are in `doc/crossings/`.
+`make crossings` ran every testbench but power and the model at ten
+crossings of the specified ranges that no sign-off corner holds: ss with bcs
+passives cold and hot, ff with wcs passives, tt with either, and tt and ff at
+85 C and 1.08 V with each passive corner, the latter also with the input
+common mode 50 mV to either side (extracted core). The tables are in
+`doc/crossings/`. The specification's rows are met at every crossing. The
+closest are noise at 194.3 uV with ss transistors and bcs passives at 85 C,
+the DC gain at 66.93 dB with ff transistors and bcs passives at 85 C and
+1.08 V, and settling at 33.49 ns at tt with wcs passives there, with the
+input common mode 50 mV off. Of the project's rows, three figures miss, each
+listed in the open items:
+
+- the band margin reads 0.190 mV at tt, 85 C, 1.08 V with the input centre
+  at vdd/2, an overshoot of 0.81 mV at 28 ns after the rising step enters
+  the band at 23.8 ns;
+- the output error amplifier keeps 35.4 mV over saturation with ss
+  transistors and bcs passives at 85 C, and 47.3 and 49.6 mV at tt, 85 C,
+  1.08 V with bcs and typical passives, against the 50 mV that its row holds
+  at slow_cold;
+- the power-down current, printed only, reads 1.16 uA with ff transistors at
+  85 C and 1.08 V.
 
 ### 4.5 Curves
 
+The curves below were drawn by `tools/plots.py`, the plotting step of
+`make plots`, from the settle, loop and model runs of the clean-clone
+sign-off named in section 4.1 (core extracted). `make plots` runs the same
+testbenches afresh and draws the same pictures.
+
 The settling error after a full-scale step is plotted below for both signs at
-the four corners (extracted core, `make plots`).
+the four corners.
 
 ![Settling error after a full-scale step](img/settle.png)
 
 The differential loop gain in hold is plotted below at the four corners
-(extracted core, loop testbench, `make plots`).
+(loop testbench).
 
 ![Differential loop gain in hold](img/loop_gain.png)
 
 The spectrum below is the model's held output for a 1.904 MHz tone of 1.0 Vpp
-at tt, 1024 samples, with the parameters of that corner, drawn by
-`make plots` from the record of a `signoff sim signoff/sylhold.toml model
---corner tt --samples 0` run.
+at tt, 1024 samples, with the parameters of that corner (SFDR 74.35 dB, the
+third harmonic).
 
 ![Model SFDR spectrum](img/sfdr_spectrum.png)
 
@@ -235,13 +293,17 @@ and models the generator as a PMOS mirror that saturates when iref opens.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | ff, 85 C, 1.08 V |
 |---|---|---|---|---|---|---|
-| Supply current with iref in power-down | at most 1 uA at tt | PDTT | PDSC | PDSH | PDFC | PDFH |
-| Wake-up to the first sample within 1 mV | at most 1 us | WUTT | WUSC | WUSH | WUFC | WUFH |
+| Supply current with iref in power-down | at most 1 uA at tt | 0.114 uA | 0.040 uA | 0.119 uA | 0.173 uA | 1.161 uA |
+| Wake-up to the first sample within 1 mV, pd asserted in track | at most 1 us | 0.13 us | 0.13 us | 0.23 us | 0.13 us | 0.23 us |
+| Wake-up to the first sample within 1 mV, pd asserted in hold | at most 1 us | 0.18 us | 0.18 us | 0.28 us | 0.18 us | 0.18 us |
 
-The current at the fast process is printed by two stretch rows and gates
-nothing. At 85 C and 1.08 V it exceeds 1 uA, mostly from the leakage of the
-phase generator's minimum-length drivers, which grew with the input gate's
-load.
+The wake-up time counts whole clock periods from the fall of pd to the
+held sample that meets the 1 mV, so it moves in steps of 0.1 us. The
+current at the fast process is printed by two stretch rows and gates
+nothing. At 85 C and 1.08 V it exceeds 1 uA. A split by block, measured
+before the phase generator's minimum-length drivers grew with the input
+gate's load, gave them more than half of the current then (0.53 of
+0.98 uA); it has not been repeated for the present drivers.
 
 ## 6 Real-number model
 
@@ -422,11 +484,15 @@ The items below are not met or not built. Each is listed in
 
 | Item | Figure | Reason |
 |---|---|---|
-| model_agreement | 7.34 ns at tt and 5.04 ns at slow_cold against 5 ns | the extracted core settles 7.2 ns apart on the two signs of a step at tt because its summing nodes and first-stage outputs are unbalanced, which the symmetric model cannot follow; the schematic core settles within 3.4 ns of the model |
-| headroom_full_scale | -23.6 mV on the second-stage NMOS stack at slow_hot against the plan's 50 mV | no level of vocm gives both second-stage stacks 50 mV at 0.25 V of swing per side, three attempts recorded; the dc_gain row is met |
-| fvf_recovery | 12.4 to 19.7 ns against the plan's 3 ns | not yet traced; settling meets its row |
+| model_agreement | 6.38 ns at fast_cold against 5 ns (met at tt, slow_cold and slow_hot, 4.54 ns at most) | at fast_cold the transistors ring into the band after an overshoot that the model's slew line and loop modes do not reproduce, and the extracted core settles 3.5 ns apart on the two signs of a step |
+| cm_excursion | 27.3 mV at fast_cold against 15 mV (10.2 mV at most at the other corners and at ff, 85 C, 1.08 V) | at 1.32 V the next stage's gate pulls the outputs down as it opens at the clock's fall, which leaves the output common mode 55 mV below vocm in track; the hold then starts with a dip that the loop takes 2 to 3 ns to remove while the output is already within 10 mV; 24 attempts recorded in the design note on the output common mode while the output settles |
+| band_margin_mismatch | 0.214 mV at worst over 40 mismatch samples at ff, 85 C, 1.08 V, 2 samples under 0.3 mV | mismatch doubles the overshoot at the end of slewing and the lobe after it keeps 4 to 6 % of it; every sample settles within 40 ns (worst 34.19 ns); no attempt recorded yet |
+| cm_excursion_mismatch | 16.21 mV at worst over the same samples, 2 over 15 mV | the same mechanism as cm_excursion at fast_cold |
+| headroom_full_scale | -26.0 mV on the second-stage NMOS stack at slow_hot against the plan's 50 mV; the output error amplifier's pair 39.5 mV at slow_hot | no level of vocm gives both second-stage stacks 50 mV at 0.25 V of swing per side, three attempts recorded; the dc_gain row is met |
+| fvf_recovery | 10.8 to 19.4 ns against the plan's 3 ns (schematic) | traced: a cell leaves regulation while the first stage slews, so the time is the slewing interval, and the settling row counts it whole from the clock edge (design note on the slow lobe after slewing) |
 | model_fvf_recovery | no term of its own | the slew line and the fitted loop modes stand in |
 | core_balance, balance_check | not built | the core's differential nets are not yet drawn as mirror images or checked for capacitance balance |
 | blocks_drawn, fault_block_layout | not built | the sampler, the phase generator and the bias block are schematics with estimated wire loads |
 | transistor_tones | not built | no recorded transistor tone beside the model |
 | model_params_include | not built | the model reads a parameter file at run time |
+| residue_stage | not built | the 1.5-bit residue stage on the same core, with its split sampler, comparators and select logic, is not built |

@@ -92,6 +92,8 @@ The fast process at 85 C and 1.08 V is printed only, by a stretch row, and reads
 
 The phase generator's drivers are minimum-length inverters of up to 72 um of total width, and their leakage sets most of the figure. Gating their supply would put a series device into every phase edge, so it is not done.
 
+The figures above are from the design when power-down was added. The input gate has since been drawn in 10 um NMOS fingers, with larger phase drivers to carry its gate load, and the output error amplifier runs at twice the current from vsense. The whole sign-off on a clean clone (`signoff run signoff/sylhold.toml`, core extracted) then reads 0.114 uA at tt, 0.040 uA at slow_cold, 0.119 uA at slow_hot, 0.173 uA at fast_cold and 1.161 uA at the fast process, 85 C and 1.08 V, and a wake-up of at most 0.28 us (slow_hot, pd asserted in hold). The stretch row at the fast, hot, low-supply point is now missed by 0.16 uA. The block split above was not rerun for the new drivers; the larger phase drivers are the likely cause, as their leakage set most of the figure before.
+
 Wake-up is short because the bias lines settle within about 90 ns of the fall of pd. The slowest level is vcmi, which is charged from vss through the follower replica together with the top plates of both sampling capacitors. A hand-run copy of the deck at slow_cold (extracted core) reads vcmi at 0.56 V when the first hold starts, against 0.78 V in continuous operation, yet the first held sample lies within 0.1 mV of the continuous level. The differential charge does not depend on the top-plate level, and the output common-mode loop takes up the rest.
 
 ## 4 Other rows with pd held low
