@@ -447,8 +447,9 @@ def write_parameters(path, corner, values):
 # Hold start
 #-----------------------------------------------------------------
 
-# the model's step in every bench; the hold loop starts at least one step
-# after the sampling instant, since the model takes the held value there
+# STEP_NS of model/sylhold.sv, which its testbenches keep; the hold loop
+# starts at least one step after the sampling instant, since the model
+# takes the held value there
 MODEL_STEP = 20e-12
 # a later start than the line asks moves the model's settling by as much;
 # a tenth of the model_agreement row's 5 ns is the most accepted

@@ -14,6 +14,7 @@ def figures(tmp_path, title, sources, tran, control, timeout=120):
     deck.write_text(f"{title}\n{sources}\n.control\n{tran}\n{control}\n.endc\n.end\n")
     result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
                             cwd=tmp_path, timeout=timeout)
+    assert result.returncode == 0, f"ngspice ended with {result.returncode}: {result.stderr[-2000:]}"
     found = {}
     for line in result.stdout.splitlines():
         match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
