@@ -79,9 +79,10 @@ extracted core. The rows below the specification's are the project's own.
 | ocm_level | at most 15 mV | 5.4399 mV | slow_cold | extracted | met |
 | cm_excursion | at most 15 mV | 27.281 mV | fast_cold | extracted | missed, listed |
 | band_margin | at least 0.3 mV | 0.6443 mV | fast_cold | extracted | met |
-| band_margin_fast_hot_low | at least 0.3 mV | 0.6441 mV | ff, 85 C, 1.08 V, input centre -50 mV | extracted | met |
+| band_margin_fast_hot_low | at least 0.3 mV | 0.1901 mV | tt, 85 C, 1.08 V, input centre at vdd/2 | extracted | missed, listed |
 | headroom_margin | at least 50 mV | -26.012 mV | slow_hot | schematic | missed (stretch) |
 | error_amp_headroom | at least 50 mV | 64.704 mV | slow_cold | schematic | met |
+| error_amp_headroom_hot | at least 50 mV | 39.514 mV | slow_hot | schematic | missed (stretch) |
 | pd_current | at most 1 uA | 0.1136 uA | tt | extracted | met |
 | pd_current_fast_cold | at most 1 uA | 0.1727 uA | fast_cold | extracted | met (stretch) |
 | pd_current_fast_hot | at most 1 uA | 1.1614 uA | ff, 85 C, 1.08 V | extracted | missed (stretch) |

@@ -140,7 +140,7 @@ The rows below come from `signoff run signoff/sylhold.toml` and
 | ocm_level | at most 15 mV | 5.4399 mV | slow_cold | met |
 | cm_excursion | at most 15 mV | 27.281 mV | fast_cold | missed, listed |
 | band_margin | at least 0.3 mV | 0.6443 mV | fast_cold | met |
-| band_margin_fast_hot_low | at least 0.3 mV | 0.6441 mV | ff, 85 C, 1.08 V, input centre -50 mV | met |
+| band_margin_fast_hot_low | at least 0.3 mV | 0.1901 mV | tt, 85 C, 1.08 V, input centre at vdd/2 | missed, listed |
 | pd_current | at most 1 uA | 0.1136 uA | tt | met |
 | pd_current_fast_cold | at most 1 uA | 0.1727 uA | fast_cold | met (stretch) |
 | pd_current_fast_hot | at most 1 uA | 1.1614 uA | ff, 85 C, 1.08 V | missed (stretch) |
@@ -174,9 +174,9 @@ same run. headroom_margin is a stretch row of the project on the plan's
 50 mV margin and gates nothing. error_amp_headroom holds every device of the
 output common-mode error amplifier 50 mV over saturation at slow_cold, where
 its tail had least room before it moved to vsense. At 85 C its input pair
-keeps less: 39.5 mV at slow_hot, and 35.4 mV with ss transistors and bcs
-passives in the crossing runs; that stands in the open items under
-headroom_full_scale. cm_phase_margin is
+keeps less: 39.5 mV at slow_hot, printed by the stretch row
+error_amp_headroom_hot, and 35.4 mV with ss transistors and bcs passives in
+the crossing runs; that stands in the open items under headroom_full_scale. cm_phase_margin is
 the worse of the two common-mode loops, the first stage's at cm1 and the
 output's at cm2.
 
@@ -187,6 +187,7 @@ output's at cm2.
 | fvf_phase_margin_fast_hot_low | at least 45 deg | 54.63 deg | tt, 85 C, 1.08 V | met |
 | headroom_margin | at least 50 mV | -26.012 mV | slow_hot | missed (stretch) |
 | error_amp_headroom | at least 50 mV | 64.704 mV | slow_cold | met |
+| error_amp_headroom_hot | at least 50 mV | 39.514 mV | slow_hot | missed (stretch) |
 
 ### 4.3 Model
 
@@ -241,7 +242,10 @@ listed in the open items:
 
 - the band margin reads 0.190 mV at tt, 85 C, 1.08 V with the input centre
   at vdd/2, an overshoot of 0.81 mV at 28 ns after the rising step enters
-  the band at 23.8 ns;
+  the band at 23.8 ns. The sign-off's rows at that point read only the
+  centres 50 mV off until this run; settling_fast_hot_low and
+  band_margin_fast_hot_low now read the centre at vdd/2 as well, and
+  band_margin_fast_hot_low misses there;
 - the output error amplifier keeps 35.4 mV over saturation with ss
   transistors and bcs passives at 85 C, and 47.3 and 49.6 mV at tt, 85 C,
   1.08 V with bcs and typical passives, against the 50 mV that its row holds
@@ -486,6 +490,7 @@ The items below are not met or not built. Each is listed in
 |---|---|---|
 | model_agreement | 6.38 ns at fast_cold against 5 ns (met at tt, slow_cold and slow_hot, 4.54 ns at most) | at fast_cold the transistors ring into the band after an overshoot that the model's slew line and loop modes do not reproduce, and the extracted core settles 3.5 ns apart on the two signs of a step |
 | cm_excursion | 27.3 mV at fast_cold against 15 mV (10.2 mV at most at the other corners and at ff, 85 C, 1.08 V) | at 1.32 V the next stage's gate pulls the outputs down as it opens at the clock's fall, which leaves the output common mode 55 mV below vocm in track; the hold then starts with a dip that the loop takes 2 to 3 ns to remove while the output is already within 10 mV; 24 attempts recorded in the design note on the output common mode while the output settles |
+| band_margin_fast_hot_low | 0.190 mV at tt, 85 C, 1.08 V, input centre at vdd/2, against 0.3 mV | the rising step overshoots to +0.81 mV at 28 ns, 4 ns after it enters the band; a lobe 1.3 times larger would move its settling from 23.8 to about 29 ns, inside 40 ns; no attempt recorded yet |
 | band_margin_mismatch | 0.214 mV at worst over 40 mismatch samples at ff, 85 C, 1.08 V, 2 samples under 0.3 mV | mismatch doubles the overshoot at the end of slewing and the lobe after it keeps 4 to 6 % of it; every sample settles within 40 ns (worst 34.19 ns); no attempt recorded yet |
 | cm_excursion_mismatch | 16.21 mV at worst over the same samples, 2 over 15 mV | the same mechanism as cm_excursion at fast_cold |
 | headroom_full_scale | -26.0 mV on the second-stage NMOS stack at slow_hot against the plan's 50 mV; the output error amplifier's pair 39.5 mV at slow_hot | no level of vocm gives both second-stage stacks 50 mV at 0.25 V of swing per side, three attempts recorded; the dc_gain row is met |

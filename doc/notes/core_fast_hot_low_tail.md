@@ -38,3 +38,7 @@ The clean-clone sign-off of the present circuit (input gate in 10 um fingers, er
 ## 4 FVF recovery
 
 The fvf testbench reads a recovery of 10.8 to 19.4 ns over the four corners against the plan's 3 ns. A cell leaves regulation at the start of every full-scale hold, when the summing node that its follower tracks steps by up to 0.24 V and its shunt gate runs to the clamp, and it returns when the summing-node error falls back inside its window. The recovery time is therefore the length of the slewing interval, set by the first stage's current into Cc, and not a delay of its own added to it. The settling row counts it whole, from the clock edge to the last exit from the band, and the lobe above was traced to the nulling zero and not to the recovery.
+
+### The centre at tt, 85 C, 1.08 V
+
+The crossing runs (`make crossings`) read the band margin at tt, 85 C, 1.08 V with the input centre at vdd/2 as 0.190 mV, a point the sign-off's rows at 85 C and 1.08 V did not hold, as they read only the centres 50 mV off. The rising step enters the band at 23.8 ns and overshoots to +0.81 mV at 28 ns; the falling step's lobe is 0.11 mV. `signoff sim signoff/sylhold.toml settle --corner fast_cold,tt --at temp=85 --at vdd=1.08 --at cm_offset=0 --samples 0 -j 2` (extracted core) gives the same 0.190 mV at tt and 0.709 mV at ff, with settling at 28.88 and 31.77 ns. settling_fast_hot_low and band_margin_fast_hot_low now read the centre too, and the band margin there stands in signoff/pending with no attempt recorded yet.
