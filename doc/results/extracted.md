@@ -24,13 +24,13 @@ schematic, as bias, sampler and phasegen are here.
 | sylhold | power | at most 2.8 mW | pass | 1.23947 mW (at most 2.8) at tt | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | phase_delay | at most 1.5 ns | pass | 1.4556 ns (at most 1.5) at slow_hot; 4 values from 0.6278 to 1.4556 | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | phase_gap | at least 0.2 ns | pass | 0.2271 ns (at least 0.2) at fast_cold; 4 values from 0.2271 to 0.5439 | `signoff run signoff/sylhold.toml` (OPEN) |
-| sylhold | settling_fast_hot_low | at most 40 ns | pass | 31.8616 ns (at most 40) at fast_cold cm_offset=0.05 temp=85 vdd=1.08; 4 values from 26.067 to 31.862 | `signoff run signoff/sylhold.toml` (OPEN) |
+| sylhold | settling_fast_hot_low | at most 40 ns | pass | 31.8616 ns (at most 40) at fast_cold cm_offset=0.05 temp=85 vdd=1.08; 6 values from 26.067 to 31.862 | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | dc_gain_fast_hot_low | at least 66 dB | pass | 66.9299 dB (at least 66) at fast_cold temp=85 vdd=1.08; 2 values from 66.93 to 68.521 | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | output_cm_settling | at most 10 mV | pass | 3.8094 mV (at most 10) at slow_cold; 4 values from 2.5475 to 3.8094 | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | ocm_level | at most 15 mV | pass | 5.4399 mV (at most 15) at slow_cold; 4 values from 1.4155 to 5.4399 | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | cm_excursion | at most 15 mV | fail | 27.2806 mV (at most 15) at fast_cold; 4 values from 3.7265 to 27.281, 1 outside | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | band_margin | at least 0.3 mV | pass | 0.644254 mV (at least 0.3) at fast_cold; 4 values from 0.64425 to 0.91955 | `signoff run signoff/sylhold.toml` (OPEN) |
-| sylhold | band_margin_fast_hot_low | at least 0.3 mV | pass | 0.644128 mV (at least 0.3) at fast_cold cm_offset=-0.05 temp=85 vdd=1.08; 4 values from 0.64413 to 0.88415 | `signoff run signoff/sylhold.toml` (OPEN) |
+| sylhold | band_margin_fast_hot_low | at least 0.3 mV | fail | 0.190051 mV (at least 0.3) at tt cm_offset=0 temp=85 vdd=1.08; 6 values from 0.19005 to 0.88415, 1 outside | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | pd_current | at most 1 uA | pass | 0.113583 uA (at most 1) at tt | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | wakeup | at most 1 us | pass | 0.28 us (at most 1) at slow_hot; 4 values from 0.18 to 0.28 | `signoff run signoff/sylhold.toml` (OPEN) |
 | sylhold | dc_gain_stretch | at least 72 dB (stretch) | stretch, missed on the schematic | 68.9985 dB (at least 72) at slow_hot; 4 values from 68.999 to 80.248, 1 outside | `signoff run signoff/sylhold.toml` (OPEN) |
