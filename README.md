@@ -12,7 +12,9 @@ common-mode loops are drawn as one common-centroid core by a klayout.db
 script, and the sign-off simulates that core extracted from its layout. A
 real-number SystemVerilog model stands in for the transistors in the chip's
 simulations. A power-down input pd stops every current of the IP, iref
-included, and the IP wakes within 0.3 us.
+included. With a constant input the IP settles to 1 mV within 0.3 us of the
+fall of pd. With full-scale samples alternating in sign, up to the first three
+held samples after release miss 1 mV.
 
 The blocks and the nets between them are shown below.
 
@@ -86,7 +88,7 @@ extracted core. The rows below the specification's are the project's own.
 | pd_current | at most 1 uA | 0.1136 uA | tt | extracted | met |
 | pd_current_fast_cold | at most 1 uA | 0.1727 uA | fast_cold | extracted | met (stretch) |
 | pd_current_fast_hot | at most 1 uA | 1.1614 uA | ff, 85 C, 1.08 V | extracted | missed (stretch) |
-| wakeup | at most 1 us | 0.28 us | slow_hot | extracted | met |
+| wakeup | at most 1 us | 0.28 us | slow_hot, constant +0.3 V differential input | extracted | met |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. Items not met are listed in `signoff/pending` with their figures

@@ -144,7 +144,7 @@ The rows below come from `signoff run signoff/sylhold.toml` and
 | pd_current | at most 1 uA | 0.1136 uA | tt | met |
 | pd_current_fast_cold | at most 1 uA | 0.1727 uA | fast_cold | met (stretch) |
 | pd_current_fast_hot | at most 1 uA | 1.1614 uA | ff, 85 C, 1.08 V | missed (stretch) |
-| wakeup | at most 1 us | 0.28 us | slow_hot | met |
+| wakeup | at most 1 us | 0.28 us | slow_hot, constant +0.3 V differential input | met |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It adds .noise of the pinned hold circuit from 1 kHz to 10 GHz to
@@ -291,9 +291,10 @@ after release is a whole hold. The design note on power-down lists every
 device.
 
 The figures are given below from the pdown testbench of the runs named in
-section 4, with the core extracted from its layout. The testbench drives pd
-through 50 ohm with 0.1 ns edges, asserts it once in track and once in hold,
-and models the generator as a PMOS mirror that saturates when iref opens.
+section 4, with the core extracted from its layout. The testbench holds a
+constant +0.3 V differential input, drives pd through 50 ohm with 0.1 ns
+edges, asserts it once in track and once in hold, and models the generator
+as a PMOS mirror that saturates when iref opens.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | ff, 85 C, 1.08 V |
 |---|---|---|---|---|---|---|
@@ -302,7 +303,9 @@ and models the generator as a PMOS mirror that saturates when iref opens.
 | Wake-up to the first sample within 1 mV, pd asserted in hold | at most 1 us | 0.18 us | 0.18 us | 0.28 us | 0.18 us | 0.18 us |
 
 The wake-up time counts whole clock periods from the fall of pd to the
-held sample that meets the 1 mV, so it moves in steps of 0.1 us. The
+held sample that meets the 1 mV, so it moves in steps of 0.1 us. With
+full-scale samples alternating in sign, up to the first three held samples
+after pd falls miss 1 mV, so a system must discard them. The
 current at the fast process is printed by two stretch rows and gates
 nothing. At 85 C and 1.08 V it exceeds 1 uA. A split by block, measured
 before the phase generator's minimum-length drivers grew with the input
