@@ -13,8 +13,8 @@ script, and the sign-off simulates that core extracted from its layout. A
 real-number SystemVerilog model stands in for the transistors in the chip's
 simulations. A power-down input pd stops every current of the IP, iref
 included. With a constant input the IP settles to 1 mV within 0.3 us of the
-fall of pd. With full-scale samples alternating in sign, up to the first three
-held samples after release miss 1 mV.
+fall of pd. With full-scale samples alternating in sign, the first held
+samples after release miss 1 mV.
 
 The blocks and the nets between them are shown below.
 

@@ -304,8 +304,9 @@ as a PMOS mirror that saturates when iref opens.
 
 The wake-up time counts whole clock periods from the fall of pd to the
 held sample that meets the 1 mV, so it moves in steps of 0.1 us. With
-full-scale samples alternating in sign, up to the first three held samples
-after pd falls miss 1 mV, so a system must discard them. The
+full-scale samples alternating in sign, the first held samples after pd
+falls miss 1 mV, more than three at slow_hot when pd falls late in a hold,
+so a system must discard them. The
 current at the fast process is printed by two stretch rows and gates
 nothing. At 85 C and 1.08 V it exceeds 1 uA. A split by block, measured
 before the phase generator's minimum-length drivers grew with the input
